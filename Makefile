@@ -1,0 +1,51 @@
+CORNER ?= tt_3v3_27
+CONFIG := signoff/hoylift.toml
+CELLS := clock_driver pump_branch divider comparator hv_shifter hv_switch ls_up ls_down
+XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SEQUENCER := build/rtl/hoylift_sequencer.vvp
+
+.PHONY: all build sim mc stress test deps unit signoff clean
+
+all: build
+
+build: $(NETLISTS) $(SEQUENCER)
+
+# xschem writes its own settings under HOME, so it gets a private one
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || (echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1)
+
+$(SEQUENCER): rtl/hoylift_sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+sim: build
+	signoff sim $(CONFIG) top --corner $(CORNER) -j 1
+
+mc: build
+	signoff sim $(CONFIG) top --corner ss_2v7_m40 --samples 30
+
+stress: build
+	signoff sim $(CONFIG) stress --corner $(CORNER) -j 1
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: deps build unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,197 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import stress  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write_raw(path, names, rows, binary=True):
+    rows = numpy.asarray(rows, dtype=float)
+    head = [
+        "Title: test",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names) + 1}",
+        f"No. Points: {rows.shape[0]}",
+        "Variables:",
+        "\t0\ttime\ttime",
+        *(f"\t{number + 1}\tv({name})\tvoltage" for number, name in enumerate(names)),
+    ]
+    if binary:
+        path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + rows.astype("<f8").tobytes())
+    else:
+        body = []
+        for index, row in enumerate(rows):
+            body.append(f"{index}\t{row[0]:.12e}")
+            body += [f"\t{value:.12e}" for value in row[1:]]
+        path.write_text("\n".join(head) + "\nValues:\n" + "\n".join(body) + "\n")
+
+
+def waves_of(tmp_path, columns, binary=True):
+    names = list(columns)
+    time = numpy.linspace(0, 1e-6, len(next(iter(columns.values()))))
+    rows = numpy.column_stack([time, *(numpy.asarray(columns[name], dtype=float) for name in names)])
+    write_raw(tmp_path / "w.raw", names, rows, binary)
+    return stress.Waves(*stress.read_raw(tmp_path / "w.raw"))
+
+
+def device(kind, path, **nodes):
+    return stress.Device(kind, path, nodes)
+
+
+def test_pmos_source_is_the_higher_diffusion(tmp_path):
+    # drain and source trade places halfway; the gate sits 5 V below whichever is higher
+    waves = waves_of(tmp_path, {"d": [0, 0, 8, 8], "s": [8, 8, 0, 0], "g": [3, 3, 3, 3], "b": [8, 8, 8, 8]})
+    worst = stress.judge([device("pmos", "xp", d="d", g="g", s="s", b="b")], waves)
+    assert worst["vgs_max"][0] == pytest.approx(5.0, abs=1e-9)
+    assert worst["vds_max"][0] == pytest.approx(8.0, abs=1e-9)
+    assert worst["vgd_max"][0] == pytest.approx(3.0, abs=1e-9)
+    assert worst["vbs_max"][0] == pytest.approx(0.0, abs=1e-9)
+    assert worst["vgb_max"][0] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_nmos_source_is_the_lower_diffusion(tmp_path):
+    # as drawn the source is at 6 V, but the drain at 1 V is the source of the instant
+    waves = waves_of(tmp_path, {"d": [1, 1], "s": [6, 6], "g": [4.5, 4.5], "b": [0, 0]})
+    worst = stress.judge([device("nmos", "xn", d="d", g="g", s="s", b="b")], waves)
+    assert worst["vgs_max"][0] == pytest.approx(3.5, abs=1e-9)
+    assert worst["vgd_max"][0] == pytest.approx(1.5, abs=1e-9)
+    assert worst["vbs_max"][0] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_ground_node_reads_zero(tmp_path):
+    waves = waves_of(tmp_path, {"g": [0, 2.5, 0]})
+    worst = stress.judge([device("nmos", "xn", d="0", g="g", s="0", b="0")], waves)
+    assert worst["vgs_max"] == (pytest.approx(2.5), "xn", pytest.approx(0.5e-6))
+
+
+@pytest.mark.parametrize("order", [("xc_small", "xc_big"), ("xc_big", "xc_small")])
+def test_worst_mim_in_either_order(tmp_path, order):
+    waves = waves_of(tmp_path, {"a": [0, 3.0, 0], "b": [0, 0, 4.5], "z": [0, 0, 0]})
+    nodes = {"xc_small": "a", "xc_big": "b"}
+    devices = [device("mim", name, c0=nodes[name], c1="z") for name in order]
+    value, path, _ = stress.judge(devices, waves)["mim_v_max"]
+    assert (value, path) == (pytest.approx(4.5), "xc_big")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_vgs_in_either_order(tmp_path, order):
+    waves = waves_of(tmp_path, {"g1": [0, 2.0], "g2": [0, 5.2], "h": [3.3, 3.3]})
+    devices = [device("pmos", "xlow", d="0", g="g1", s="h", b="h"), device("pmos", "xhigh", d="0", g="g2", s="0", b="0")]
+    devices = [devices[index] for index in order]
+    value, path, _ = stress.judge(devices, waves)["vgs_max"]
+    assert (value, path) == (pytest.approx(5.2), "xhigh")
+
+
+def test_ascii_and_binary_raw_agree(tmp_path):
+    rows = [[0, 1.0, 2.0], [1e-9, 1.5, -2.0], [2e-9, 0.25, 7.0]]
+    write_raw(tmp_path / "b.raw", ["x", "y"], rows, binary=True)
+    write_raw(tmp_path / "a.raw", ["x", "y"], rows, binary=False)
+    names_b, table_b = stress.read_raw(tmp_path / "b.raw")
+    names_a, table_a = stress.read_raw(tmp_path / "a.raw")
+    assert names_a == names_b == ["time", "v(x)", "v(y)"]
+    assert numpy.allclose(table_a, rows) and numpy.allclose(table_b, rows)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(stress.StressError):
+        stress.read_raw(tmp_path / "none.raw")
+
+
+def test_cut_raw_fails(tmp_path):
+    write_raw(tmp_path / "w.raw", ["x"], [[0, 1], [1e-9, 2], [2e-9, 3]])
+    data = (tmp_path / "w.raw").read_bytes()
+    (tmp_path / "w.raw").write_bytes(data[:-12])
+    with pytest.raises(stress.StressError):
+        stress.read_raw(tmp_path / "w.raw")
+
+
+def test_garbled_raw_fails(tmp_path):
+    (tmp_path / "w.raw").write_text("Title: x\nNo. Variables: two\n")
+    with pytest.raises((stress.StressError, ValueError)):
+        stress.read_raw(tmp_path / "w.raw")
+
+
+def test_missing_node_fails(tmp_path):
+    waves = waves_of(tmp_path, {"g": [0, 1]})
+    with pytest.raises(stress.StressError):
+        stress.judge([device("nmos", "xn", d="lost", g="g", s="0", b="0")], waves)
+
+
+def test_no_devices_fails(tmp_path):
+    waves = waves_of(tmp_path, {"g": [0, 1]})
+    with pytest.raises(stress.StressError):
+        stress.judge([], waves)
+
+
+def test_flatten_names_nodes_as_ngspice_does():
+    netlist = """
+.subckt leaf a b vss
+xm1 a b n1 vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad='w*0.29'
+xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 m=1
+xr1 a b vss sky130_fd_pr__res_xhigh_po_0p69 l=10
+.ends
+.subckt mid p q vss
+xl1 p inner vss leaf
+xl2 inner q vss leaf
+.ends
+"""
+    subckts, top = stress.read_netlist([netlist, "xdut in out 0 mid\n"])
+    devices = stress.flatten(subckts, top)
+    found = {(d.kind, d.path): d.nodes for d in devices}
+    assert found[("nmos", "xdut.xl1.xm1")] == {"d": "in", "g": "xdut.inner", "s": "xdut.xl1.n1", "b": "0"}
+    assert found[("mim", "xdut.xl2.xc1")] == {"c0": "xdut.xl2.n1", "c1": "0"}
+    assert len(devices) == 4
+
+
+def test_unknown_subcircuit_fails():
+    subckts, top = stress.read_netlist(["xdut a b mystery\n"])
+    with pytest.raises(stress.StressError):
+        stress.flatten(subckts, top)
+
+
+def test_port_count_mismatch_fails():
+    subckts, top = stress.read_netlist([".subckt leaf a b\n.ends\n", "xdut a leaf\n"])
+    with pytest.raises(stress.StressError):
+        stress.flatten(subckts, top)
+
+
+def test_crossing_of_a_known_ramp():
+    time = numpy.linspace(0, 10e-6, 1001)
+    wave = time * 1e6  # 1 V/us
+    assert stress.crossing(time, wave, 7.6) == pytest.approx(7.6e-6, rel=1e-6)
+    assert stress.crossing(time, wave, 7.6, after=8e-6) is None
+    assert stress.crossing(time, -wave, -7.6) is None
+
+
+def test_restart_time_from_the_second_enable(tmp_path):
+    time = numpy.linspace(0, 40e-6, 4001)
+    enable = numpy.where((time > 1e-6) & (time < 10e-6) | (time > 20e-6), 1.8, 0.0)
+    vhv = numpy.clip((time - 1e-6) * 2e6, 0, 8) * (time < 10e-6) + numpy.clip((time - 20e-6) * 1e6, 0, 8) * (time >= 20e-6)
+    rows = numpy.column_stack([time, enable, vhv])
+    write_raw(tmp_path / "w.raw", ["en", "vhv"], rows)
+    waves = stress.Waves(*stress.read_raw(tmp_path / "w.raw"))
+    assert stress.restart_time(waves, "en", "vhv", 0.9) == pytest.approx(7.6e-6, abs=0.02e-6)
+
+
+def test_known_stress_through_ngspice(tmp_path):
+    # a PMOS whose gate steps 4.2 V below its higher diffusion, and a MIM charged to 3.3 V
+    deck = (CASES / "stress_devices.sp").read_text().replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset filetype=binary\n")
+    done = subprocess.run(["ngspice", "-b", "-r", "run.raw", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    devices, worst = stress.analyse([], tmp_path / "deck.sp", tmp_path / "run.raw")
+    assert len(devices) == 2
+    assert worst["vgs_max"][:2] == (pytest.approx(4.2, abs=0.01), "xp1")
+    assert worst["vds_max"][0] == pytest.approx(6.0, abs=0.01)
+    assert worst["mim_v_max"][:2] == (pytest.approx(3.3, abs=0.01), "xc1")
