@@ -20,16 +20,18 @@ rphb8 phb8_src phb8 25
 * two copies, one per output level
 x7 pha7 phb7 vin out7 0 pump_branch
 x8 pha8 phb8 vin out8 0 pump_branch
-* outputs ramp up with the supply so that the operating point is all at VIN
+* outputs ramp up behind the supply
 vhold7 out7 0 pwl(0 0 0.5u {vout_low})
 vhold8 out8 0 pwl(0 0 0.5u {vout_high})
 
 .save i(vhold7) i(vhold8) v(pha8) v(phb8) v(vin) v(out8)
 .save v(x8.n1) v(x8.n2) v(x8.n3) v(x8.n4) v(x8.n5) v(x8.n6) v(x8.n7) v(x8.n8) v(x8.n9)
-.save v(x8.mid6) v(x8.mid7) v(x8.mid8) v(x8.mid9) v(x8.well5)
+.save v(x8.mid5) v(x8.mid6) v(x8.mid7) v(x8.mid8) v(x8.mid9) v(x8.well5)
 
 .control
 set num_threads=1
+* the floating wells leave the dc solution ill-conditioned, so ngspice falls back to a
+* transient operating point here; the figures are taken after 3.5 us of pumping
 tran 0.05n 4u
 
 * last ten cycles
@@ -54,28 +56,37 @@ meas tran well_source_max max well_on from=$&t_start to=$&t_stop
 let drop_stage_v = drop_area / on_time
 
 * gate-source peaks, judged to the higher diffusion of the instant
-let vup = v(vin)
 let gs_fwd_max = 0
 let gs_rev_max = 0
 let gd_rev_max = 0
-foreach node n1 n2 n3 n4 n5 n6 n7 n8 n9 out8
-  if $node eq out8
-    let vdown = v(out8)
-  else
-    let vdown = v(x8.$node)
-  end
+let vup = v(vin)
+let vdown = v(x8.n1)
+foreach next 2 3 4 5 6 7 8 9 10
   let forward = vup - vdown
   let reverse = vdown - vup
   let vgs_instant = vdown - (vup * (vup ge vdown) + vdown * (vdown gt vup))
   meas tran peak_fwd max forward
   meas tran peak_rev max reverse
   meas tran gs_rev_stage max vgs_instant
-  echo "gs_fwd_into_$node = $&peak_fwd"
   let gs_fwd_max = max(gs_fwd_max, peak_fwd)
   let gd_rev_max = max(gd_rev_max, peak_rev)
   let gs_rev_max = max(gs_rev_max, abs(gs_rev_stage))
   let vup = vdown
+  if $next eq 10
+    let vdown = v(out8)
+  else
+    let vdown = v(x8.n$next)
+  end
 end
+let forward = vup - vdown
+let reverse = vdown - vup
+let vgs_instant = vdown - (vup * (vup ge vdown) + vdown * (vdown gt vup))
+meas tran peak_fwd max forward
+meas tran peak_rev max reverse
+meas tran gs_rev_stage max vgs_instant
+let gs_fwd_max = max(gs_fwd_max, peak_fwd)
+let gd_rev_max = max(gd_rev_max, peak_rev)
+let gs_rev_max = max(gs_rev_max, abs(gs_rev_stage))
 
 * every MIM across its plates, whole run
 let mim_v_max = 0
@@ -85,7 +96,7 @@ foreach stage 1 2 3 4 5 6 7 8 9
   else
     let vphase = v(phb8)
   end
-  if $stage ge 6
+  if $stage ge 5
     let across_top = abs(v(x8.n$stage) - v(x8.mid$stage))
     let across_bottom = abs(v(x8.mid$stage) - vphase)
     meas tran top_max max across_top

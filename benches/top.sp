@@ -41,8 +41,8 @@ run
 
 * windows: 2 us with the switch open before PROG, the last 1.5 us with it closed
 let vccd_half = 0.5 * v(vccd)[length(v(vccd)) - 1]
-meas tran t_en when v(en)=vccd_half rise=1
-meas tran t_prog when v(prog)=vccd_half rise=1
+meas tran t_en when v(en)=$&vccd_half rise=1
+meas tran t_prog when v(prog)=$&vccd_half rise=1
 let t_stop = time[length(time) - 1]
 let t_open_from = t_prog - 2e-6
 let t_closed_from = t_stop - 1.5e-6
@@ -65,10 +65,11 @@ let i_supply = -(i(vddio_src) + i(vccd_src))
 meas tran i_supply_avg avg i_supply from=$&t_closed_from to=$&t_stop
 let idd_ma = i_supply_avg * 1e3
 
-meas tran ready_end find v(ready) at=$&t_stop
+let last = length(time) - 1
+let ready_end = v(ready)[last]
+let vout_end = v(vout)[last]
 meas tran fault_max max v(fault)
-meas tran vout_end find v(vout) at=$&t_stop
-let ok = (ready_end > vccd_half) & (fault_max < vccd_half) & (vout_end > 7.6)
+let ok = (ready_end gt vccd_half) & (fault_max lt vccd_half) & (vout_end gt 7.6)
 
 echo "ok = $&ok"
 echo "vhv_mean = $&vhv_mean"

@@ -1,0 +1,348 @@
+clock_comparator: skip-loop clock driver and comparator together
+
+* supplies, one per block so that each current is seen apart
+vsupply vsupply 0 {vdd}
+vidrv vsupply drv_sense 0
+rdrv drv_sense vdd_drv 1
+vicmp vsupply cmp_sense 0
+rcmp cmp_sense vdd_cmp 1
+
+* clock, enable and arm through 50 ohm with 1 ns edges
+vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 112n 0 113n {vdd} 2100n {vdd} 2101n 0)
+ren en_src en 50
+varm arm_src 0 pwl(0 0 100n 0 101n {vdd} 1400n {vdd} 1401n 0 1450n 0 1451n {vdd})
+rarm arm_src arm 50
+
+* reference through 5 kohm, divider tap through 2 kohm with its 10 pF
+vref ref_src 0 {vref}
+rref ref_src vref 5k
+vfb fb_src 0 pwl(0 1.25 400n 1.25 700n 1.15 900n 1.15 1200n 1.25 1600n 1.25 1900n 1.15
++ 1930n 1.15 1931n 1.25 1960n 1.25 1961n 1.15 2000n 1.15 2001n 1.25 2040n 1.25 2041n 1.15
++ 2060n 1.15 2061n 1.25 2200n 1.25)
+rfb fb_src vfb 2k
+cfb vfb 0 10p
+
+xdrv clk en dec ph1 ph2 sample vdd_drv 0 clock_driver
+xcmp vfb vref sample arm dec vhv_ok vdd_cmp 0 comparator
+
+* phase loads and wiring
+cph1 ph1 0 18p
+cph2 ph2 0 18p
+cw1 ph1 0 0.5p
+cw2 ph2 0 0.5p
+cwsample sample 0 50f
+cwdec dec 0 20f
+
+.control
+set num_threads=1
+save v(fb_src) v(ref_src) v(ph1) v(ph2) v(sample) v(dec) v(vhv_ok) v(vfb) v(vref) v(arm) v(en) v(vsupply)
+save v(xdrv.pclk) v(xcmp.out_fb) v(xcmp.out_ref) v(xcmp.gate_fb) v(xcmp.gate_ref) vidrv#branch vicmp#branch
+tran 0.05n 2200n 0 0.5n
+
+let vd = v(vsupply)[0]
+let mid = 0.5*vd
+let lo = 0.1*vd
+let hi = 0.9*vd
+let n = length(time)
+let tm = time[1,n-1]
+
+* phase edges
+let a1 = v(ph1) gt mid
+let a2 = v(ph2) gt mid
+let e1 = a1[1,n-1] - a1[0,n-2]
+let e2 = a2[1,n-1] - a2[0,n-2]
+let n1 = floor(mean(e1 gt 0.5)*(n-1) + 0.5)
+let n2 = floor(mean(e2 gt 0.5)*(n-1) + 0.5)
+let m1 = floor(mean(e1 lt -0.5)*(n-1) + 0.5)
+let m2 = floor(mean(e2 lt -0.5)*(n-1) + 0.5)
+let t1r = vector(n1+1)
+let t2r = vector(n2+1)
+let t1f = vector(m1+1)
+let t2f = vector(m2+1)
+let k = 1
+while k <= n1
+  meas tran tx when v(ph1)=$&mid rise=$&k
+  let t1r[k-1] = tx
+  let k = k + 1
+end
+let k = 1
+while k <= n2
+  meas tran tx when v(ph2)=$&mid rise=$&k
+  let t2r[k-1] = tx
+  let k = k + 1
+end
+let k = 1
+while k <= m1
+  meas tran tx when v(ph1)=$&mid fall=$&k
+  let t1f[k-1] = tx
+  let k = k + 1
+end
+let k = 1
+while k <= m2
+  meas tran tx when v(ph2)=$&mid fall=$&k
+  let t2f[k-1] = tx
+  let k = k + 1
+end
+
+* strict alternation, PH1 first, nothing while EN is low
+let ok = 1
+if n1 < 2
+  let ok = 0
+end
+if (n1 - n2) > 1 | (n1 - n2) < 0 | n1 ne m1 | n2 ne m2
+  let ok = 0
+end
+let k = 0
+while k < n2
+  if t2r[k] <= t1r[k]
+    let ok = 0
+  end
+  if k + 1 < n1
+    if t1r[k+1] <= t2r[k]
+      let ok = 0
+    end
+  end
+  let k = k + 1
+end
+if t1r[0] < 113n | t1f[m1-1] > 2110n | t2f[m2-1] > 2110n
+  let ok = 0
+end
+let both = (v(ph1) gt lo) * (v(ph2) gt lo)
+let overlap = mean(both)*(time[n-1]-time[0])*1e9
+echo "pulses_ok = $&ok"
+echo "pulses_ph1 = $&n1"
+echo "pulses_ph2 = $&n2"
+echo "overlap_ns = $&overlap"
+
+* dead time between one phase falling and the other rising in the next slot
+let dmin = 1
+let dmax = 0
+let k = 0
+while k < n2
+  let gap = t2r[k] - t1f[k]
+  if gap > 0 & gap < 10n
+    if gap < dmin
+      let dmin = gap
+    end
+    if gap > dmax
+      let dmax = gap
+    end
+  end
+  if k + 1 < n1
+    let gap = t1r[k+1] - t2f[k]
+    if gap > 0 & gap < 10n
+      if gap < dmin
+        let dmin = gap
+      end
+      if gap > dmax
+        let dmax = gap
+      end
+    end
+  end
+  let k = k + 1
+end
+let dmin = dmin*1e9
+let dmax = dmax*1e9
+echo "dead_time_min_ns = $&dmin"
+echo "dead_time_max_ns = $&dmax"
+
+* phase edges, 10 to 90 percent
+let emax = 0
+let k = 1
+while k <= n1 - 1
+  meas tran tx trig v(ph1) val=$&lo rise=$&k targ v(ph1) val=$&hi rise=$&k
+  if tx > emax
+    let emax = tx
+  end
+  meas tran tx trig v(ph1) val=$&hi fall=$&k targ v(ph1) val=$&lo fall=$&k
+  if tx > emax
+    let emax = tx
+  end
+  let k = k + 1
+end
+let k = 1
+while k <= n2 - 1
+  meas tran tx trig v(ph2) val=$&lo rise=$&k targ v(ph2) val=$&hi rise=$&k
+  if tx > emax
+    let emax = tx
+  end
+  meas tran tx trig v(ph2) val=$&hi fall=$&k targ v(ph2) val=$&lo fall=$&k
+  if tx > emax
+    let emax = tx
+  end
+  let k = k + 1
+end
+let emax = emax*1e9
+echo "edge_max_ns = $&emax"
+
+* decisions: each change of DEC against its sample and the next retiming edge
+let d = v(dec) gt mid
+let ed = d[1,n-1] - d[0,n-2]
+let nd_r = floor(mean((ed gt 0.5) * (tm gt 100n))*(n-1) + 0.5)
+let nd_f = floor(mean((ed lt -0.5) * (tm gt 100n))*(n-1) + 0.5)
+let tdec = 0
+let slack = 1
+let k = 1
+while k <= nd_r + nd_f
+  if k <= nd_r
+    meas tran tset when v(dec)=$&hi rise=$&k td=100n
+  else
+    let kf = k - nd_r
+    meas tran tset when v(dec)=$&lo fall=$&kf td=100n
+  end
+  let tback = tset - 20n
+  meas tran tsmp when v(sample)=$&mid rise=1 td=$&tback
+  meas tran tedge when v(xdrv.pclk)=$&mid rise=1 td=$&tset
+  if (tset - tsmp) > tdec
+    let tdec = tset - tsmp
+  end
+  if (tedge - tset) < slack
+    let slack = tedge - tset
+  end
+  let k = k + 1
+end
+let tdec = tdec*1e9
+let slack = slack*1e9
+let nd = nd_r + nd_f
+echo "decisions_changed = $&nd"
+echo "t_decision_ns = $&tdec"
+echo "decision_slack_ns = $&slack"
+
+* latch resolution on every sample
+let sa = v(sample) gt mid
+let es = sa[1,n-1] - sa[0,n-2]
+let ns = floor(mean((es gt 0.5) * (tm lt 2150n))*(n-1) + 0.5)
+let outs = v(xcmp.out_fb) + v(xcmp.out_ref)
+let no = 0
+let tres = 0
+let k = 1
+while k <= ns
+  meas tran tsmp when v(sample)=$&mid rise=$&k
+  meas tran tsmpf when v(sample)=$&mid fall=1 td=$&tsmp
+  meas tran tout when outs=$&mid rise=1 td=$&tsmp
+  if (tout - tsmp) > tres
+    let tres = tout - tsmp
+  end
+  if tout < tsmpf
+    let no = no + 1
+  end
+  let k = k + 1
+end
+let tres = tres*1e9
+echo "samples = $&ns"
+meas tran tedge0 when v(xdrv.pclk)=$&mid rise=10
+meas tran tsmp0 when v(sample)=$&mid rise=1 td=$&tedge0
+meas tran tsmp1 when v(sample)=$&mid fall=1 td=$&tsmp0
+let tsd = (tsmp0 - tedge0)*1e9
+let tsw = (tsmp1 - tsmp0)*1e9
+echo "t_sample_ns = $&tsd"
+echo "sample_width_ns = $&tsw"
+echo "samples_resolved = $&no"
+echo "t_resolve_max_ns = $&tres"
+
+* pulses after the first high decision of the upward ramp
+meas tran thigh when v(dec)=$&mid rise=1 td=800n
+let win = (tm gt thigh) * (tm lt 1600n)
+let after = floor(mean(((e1 gt 0.5) + (e2 gt 0.5)) * win)*(n-1) + 0.5)
+echo "pulses_after_high = $&after"
+
+* ready flag
+let ok2 = 1
+meas tran vok_early max v(vhv_ok) from=0 to=$&thigh
+if vok_early > mid
+  let ok2 = 0
+end
+let f = v(vhv_ok) gt mid
+let ef = f[1,n-1] - f[0,n-2]
+let nf_r = floor(mean((ef gt 0.5) * (tm lt 1900n))*(n-1) + 0.5)
+let nf_f = floor(mean((ef lt -0.5) * (tm lt 1900n))*(n-1) + 0.5)
+if nf_r ne 1 | nf_f ne 1
+  let ok2 = 0
+else
+  meas tran tokr when v(vhv_ok)=$&mid rise=1
+  meas tran tokf when v(vhv_ok)=$&mid fall=1
+  meas tran tarmf when v(arm)=$&mid fall=1 td=200n
+  if (tokr - thigh) > 25n | (tokr - thigh) < 0
+    let ok2 = 0
+  end
+  if (tokf - tarmf) > 10n | (tokf - tarmf) < 0
+    let ok2 = 0
+  end
+end
+meas tran thigh2 when v(dec)=$&mid rise=1 td=1900n
+meas tran vok_late max v(vhv_ok) from=1460n to=$&thigh2
+meas tran vok_end find v(vhv_ok) at=2090n
+if vok_late > mid | vok_end < mid
+  let ok2 = 0
+end
+echo "vhv_ok_ok = $&ok2"
+
+* kickback, peak to peak while the inputs are held
+meas tran fb1 pp v(vfb) from=250n to=400n
+meas tran fb2 pp v(vfb) from=800n to=900n
+meas tran ref1 pp v(vref) from=250n to=400n
+meas tran ref2 pp v(vref) from=800n to=900n
+let kfb = fb1*1e3
+if fb2 > fb1
+  let kfb = fb2*1e3
+end
+let kref = ref1*1e3
+if ref2 > ref1
+  let kref = ref2*1e3
+end
+echo "kickback_vfb_mv = $&kfb"
+echo "kickback_vref_mv = $&kref"
+
+* disturbance left at each sampling instant while the inputs are held
+let kres = 0
+let k = 1
+while k <= ns
+  meas tran tsmp when v(sample)=$&mid rise=$&k
+  if (tsmp > 250n & tsmp < 400n) | (tsmp > 800n & tsmp < 900n)
+    meas tran vfb_s find v(vfb) at=$&tsmp
+    meas tran fbsrc_s find v(fb_src) at=$&tsmp
+    meas tran vref_s find v(vref) at=$&tsmp
+    meas tran refsrc_s find v(ref_src) at=$&tsmp
+    let dfb = abs(vfb_s - fbsrc_s)
+    let dref = abs(vref_s - refsrc_s)
+    if dfb > kres
+      let kres = dfb
+    end
+    if dref > kres
+      let kres = dref
+    end
+  end
+  let k = k + 1
+end
+let kres = kres*1e3
+echo "kickback_at_sample_mv = $&kres"
+
+* poly resistor operating point at the comparator inputs
+meas tran gfb0 find v(xcmp.gate_fb) at=1n
+meas tran fb0 find v(vfb) at=1n
+meas tran gref0 find v(xcmp.gate_ref) at=1n
+meas tran ref0 find v(vref) at=1n
+let rop = abs(gfb0 - fb0)
+if abs(gref0 - ref0) > rop
+  let rop = abs(gref0 - ref0)
+end
+let rop = rop*1e3
+echo "input_resistor_drop_mv = $&rop"
+
+* supply currents: all skipped, and every slot fired
+meas tran idrv_skip avg vidrv#branch from=250n to=400n
+meas tran idrv_fire avg vidrv#branch from=800n to=900n
+meas tran icmp avg vicmp#branch from=250n to=400n
+let iskip = idrv_skip*1e6
+let ifire = idrv_fire*1e6
+let icmp_ua = icmp*1e6
+let qpulse = (idrv_fire - idrv_skip)*25n*1e12
+let qown = qpulse - 18.5p*vd*1e12
+echo "idd_driver_skip_ua = $&iskip"
+echo "idd_driver_fire_ua = $&ifire"
+echo "q_pulse_own_pc = $&qown"
+echo "idd_comparator_ua = $&icmp_ua"
+.endc
+.end
