@@ -37,6 +37,12 @@ cwdec dec 0 20f
 
 .control
 set num_threads=1
+
+* Tighter truncation control: with the default, a step longer than twice the latch's regeneration
+* time flips the sign of its differential under the trapezoidal rule, and decisions near the
+* threshold then follow the time grid instead of the input.
+option trtol=2
+
 save v(fb_src) v(ref_src) v(ph1) v(ph2) v(sample) v(dec) v(vhv_ok) v(vfb) v(vref) v(arm) v(en) v(vsupply)
 save v(xdrv.pclk) v(xcmp.out_fb) v(xcmp.out_ref) v(xcmp.gate_fb) v(xcmp.gate_ref) vidrv#branch vicmp#branch
 tran 0.05n 2200n 0 0.5n

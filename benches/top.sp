@@ -32,6 +32,9 @@ cvout vout 0 5p
 cready ready 0 10f
 cfault fault 0 10f
 
+* abstol looser than the default, for speed; trtol tighter, since a coarse step flips
+* the comparator's latch near its threshold (see doc/comparator.rst)
+.options abstol=1e-10 trtol=2
 .tran 1n {t_stop}
 
 .control

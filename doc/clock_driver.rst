@@ -3,46 +3,59 @@ clock_driver
 
 The clock driver turns the 20 MHz VDDIO-level clock into the two pump phases PH1 and PH2 and the
 comparator's SAMPLE strobe. Every edge of CLK, rising or falling, opens a half-period slot of 25 ns.
-A slot carries one phase pulse when EN is high and the decision DEC, retimed at the start of that
+A slot carries one phase pulse when EN is high and the decision DEC, captured at the start of that
 slot, is low. The pulse goes to the phase after the last one that fired, so PH1 and PH2 alternate
-strictly, also across skipped slots. All devices are 5 V devices on VDDIO.
+strictly, also across skipped slots. All devices are 5 V devices on VDDIO. The cell has 69 MOS,
+two res_xhigh_po resistors and two MIM capacitors.
 
 Slot timing
 -----------
 
-CLK is buffered by two inverters into the raw clock. A delay line of seven inverters (six of them
-long-channel) gives a late copy of the raw clock, and an XNOR of the two is the slot window: low for
-the delay after every raw edge and high for the rest of the slot. The rising edge of the inverted
-window (pclk) is the raw edge at which the retiming flip-flops sample.
+CLK is buffered by two inverters, which give the raw clock and its complement. A res_xhigh_po of
+L 2.2 um into a 10 x 10 um MIM, squared up by two inverters, gives a late copy of the raw clock. A
+transmission-gate multiplexer controlled by the late copy passes either the raw clock or its
+complement, so its output (the window) is low from each raw edge until the late copy follows, and
+high for the rest of the slot. Its inverse, pclk, is high during that window. The RC delay is
+lowest at the slow corner (low resistance and capacitance), where the gates are slowest, so the
+window varies less over the corners than an inverter chain does.
 
-Three static master-slave flip-flops hold the state:
+SAMPLE is made from the raw clock in the same way, never from the gated phases, so the comparator
+samples in every slot. A res_xhigh_po of L 17 um into an 11 x 11 um MIM delays the raw clock by
+about 9 ns, and a second multiplexer makes SAMPLE high from that late copy until the next raw edge.
+SAMPLE therefore falls together with the raw edge at which the decision is captured, and adds only
+one edge time of its own to each slot.
 
-========= ===================================================================================
-register  content
-========= ===================================================================================
-ph1_sel   the slot fires PH1
-ph2_sel   the slot fires PH2
-toggle    the next fired pulse goes to PH2 (low: to PH1)
-========= ===================================================================================
+State
+-----
 
-Their inputs are formed in the previous slot from DEC, EN and the present state. The next state of
-toggle is ph1_sel, or toggle held when ph2_sel is low, so it changes only when a pulse fires. A slot
-fires PH1 when EN is high, DEC is low and the next toggle is low, and PH2 when the next toggle is high.
-DEC therefore passes three gates and a transmission gate before it is captured.
+The state is held in three nodes:
 
-Each phase is a NAND of the slot window and its select, followed by three inverters tapered about
-four times a stage. The select registers change only while the window is low, so the falling edge
-of one phase and the rising edge of the other are both set by the window. The dead time equals the
-window width, independent of the state. The select flip-flops settle at least 0.9 ns before the
-window rises (ff, 2.7 V, -40 C), 1.2 ns at ss_2v7_m40.
+=========== ==========================================================================
+node        content
+=========== ==========================================================================
+sel1_b      low when the slot fires PH1 (dynamic latch, open while pclk is high)
+sel2_b      low when the slot fires PH2 (dynamic latch, open while pclk is high)
+last        high when the last fired pulse was PH1 (static, ratioed set-reset latch)
+=========== ==========================================================================
 
-SAMPLE is made from the raw clock, never from the gated phases, so the comparator samples in every
-slot. Four inverters with 4 um channels delay the raw clock by about 10 ns, and a second XNOR
-window about 6 ns wide forms the pulse. The width lets a slow decision finish before the comparator
-is reset.
+Two NAND3 gates form the next selects from EN, the inverted DEC and last. The select latches are
+transmission gates onto the phase gates' inputs, open only in the window. DEC is held by the
+comparator's own latch from its decision until after the next window, and last changes only while a
+phase is high, so no input of a select latch moves while it is open. A dynamic node holds for one
+slot only, which is enough because CLK always runs while EN is high.
 
-EN low clears all three flip-flops asynchronously. Both phases then fall at once, and the first
-pulse after EN rises is always PH1. Because EN is cleared and released without regard to CLK, the
+last is set by the PH1 gate output and cleared by the PH2 pre-driver, both of which are active
+only after the window has closed. Its keeper inverter is long-channel (1 / 2 um) so that the write
+devices win.
+
+Each phase is a NOR of pclk and its select, followed by two inverters. The selects change only while
+pclk is high, so the falling edge of one phase and the rising edge of the other are both set by
+the window, and the dead time equals the window width plus the difference between the rise and fall
+delays of the driver, independent of the state.
+
+EN low pulls both select nodes high and last low at once, through three PMOS switches. Both phases
+then fall within a gate delay, the state is defined without a running clock (also at power-up),
+and the first pulse after EN rises is always PH1. Because EN is released without regard to CLK, the
 first slot after EN rises can fire or not, depending on where EN lands in the slot.
 
 Ports
@@ -56,7 +69,7 @@ EN     input     PUMP_EN at VDDIO level; low clears the state and holds both pha
 DEC    input     comparator decision, high skips the next pulse
 PH1    output    first phase, on which branch A delivers
 PH2    output    second phase, on which branch B delivers
-SAMPLE output    comparator strobe, high for about 6 ns starting about 10 ns after each raw edge
+SAMPLE output    comparator strobe, high from about 9 ns after each raw edge until the next one
 VDDIO  supply    I/O rail, 2.7 to 3.6 V
 VSS    supply    ground
 ====== ========= ===================================================================
@@ -69,21 +82,25 @@ Sizes are W / L in um, PMOS before NMOS.
 ====================== =========================== ================================================
 group                  size                        reason
 ====================== =========================== ================================================
-clock input            4 / 2, 8 / 4 at L 0.5       sharp raw edges for the window and the delay lines
-dead-time delay        1 / 0.5 at L 1, six stages  window of 1.6 to 2.2 ns at the corners, longer
-                                                   than the flip-flop clock to output
-slot XNOR, pclk        4 / 2, 6 / 3                one gate drives both phase NANDs and three clocks
-flip-flops             2 / 1, feedback 1 / 0.5     minimum; the feedback is gated, so it never fights
-phase NAND             4 / 4                       first stage of the taper
-phase drivers          16 / 8, 60 / 28, 260 / 120  about 4x a stage; 260 / 120 keeps the edges of
-                                                   18.5 pF under 3 ns at ss_2v7_m40 and at 125 C
-sample delay           1 / 0.5 at L 4, four stages about 10 ns with few stages
-sample width           1 / 0.5 at L 3, four stages about 6 ns
-SAMPLE inverter        8 / 4                       drives the comparator clock inverters and wiring
+clock input            4 / 2, 8 / 4                drives both multiplexers and both RC delays
+dead-time delay        res L 2.2, MIM 10 x 10,     window of 1.9 to 2.5 ns at the corners
+                       inverters 2 / 1
+window and pclk        gates 4 / 2, pclk 16 / 8    pclk drives both phase NORs and both latches
+sample delay           res L 17, MIM 11 x 11,      SAMPLE 8.3 to 11.8 ns after the raw edge
+                       inverters 2 / 1
+SAMPLE inverter        8 / 4                       comparator clock inverters and wiring
+next select NAND3      2 / 3
+select latches         2 / 1, EN clear 2           smallest that settle within the window
+last latch             keeper 1 / 2 at L 2,        write devices overpower the keeper
+                       writes 2 (N), 4 (P)
+phase NOR              24 / 6 (PMOS in series)     first stage of the taper
+phase drivers          52 / 24, 260 / 120          two steps; 260 / 120 keeps the edges of
+                                                   18.5 pF under 3 ns at ss, 2.7 V, 125 C
 ====================== =========================== ================================================
 
-The schematic carries estimated wire loads: 10 fF on the raw clock, window and pclk, 20 fF on each
-pre-driver output, 100 fF on each phase and 30 fF on SAMPLE.
+The schematic carries estimated wire loads: 10 fF on the raw clock and its complement, 5 fF on the
+window and on each select node, 20 fF on pclk, 10 fF on each phase gate, 20 fF on each pre-driver
+output, 100 fF on each phase and 30 fF on SAMPLE.
 
 Results
 -------
@@ -95,21 +112,21 @@ VFB (through 2 kohm with 10 pF) starts above VREF, ramps from 1.25 to 1.15 V and
 each, ramps down again and finally steps across VREF every 20 to 40 ns, so that decisions change
 singly as well as in runs. Dead time is taken at half of VDDIO, from one phase falling to the other
 rising in the next slot, and edges from 10 to 90 %. overlap_ns is the total time that both phases
-stand above 10 % of VDDIO.
+stand above 10 % of VDDIO. The testbench runs with trtol=2 (see the comparator's note).
 
-=========================== ========= ========= ========= ======= ========= ======== ======== ========= ======
-clock_comparator bench      dead time dead time edge max  overlap pulses ok pulses   t_sample sample    CPU
-                            min (ns)  max (ns)  (ns)      (ns)              after    (ns)     width     (s)
+=========================== ========= ========= ========= ======= ========= ======== ======== =========
+clock_comparator testbench  dead time dead time edge max  overlap pulses ok pulses   t_sample sample
+                            min (ns)  max (ns)  (ns)      (ns)              after    (ns)     width
                                                                             high              (ns)
-=========================== ========= ========= ========= ======= ========= ======== ======== ========= ======
-ss_2v7_m40                  2.10      2.24      2.18      0       1         0        11.3     6.5       62
-tt_3v3_27                   1.59      1.69      1.86      0       1         0        9.3      5.5       52
-ff_3v6_125                  1.55      1.66      1.89      5.9     1         0        9.6      5.8       59
-ff, 2.7 V, -40 C            1.66      1.79      1.91      0       1         0        8.9      5.3       42
-ss, 2.7 V, 125 C            2.87      3.01      2.77      0       1         0        16.6     10.2      42
-tt, 2.7 V, -40 C            1.86      2.00      2.04      0       1         0        10.1     6.0       47
+=========================== ========= ========= ========= ======= ========= ======== ======== =========
+ss_2v7_m40                  1.96      2.09      2.19      0       1         0        8.6      16.4
+tt_3v3_27                   1.96      1.98      1.84      0       1         0        9.9      15.1
+ff_3v6_125                  2.25      2.28      1.90      0       1         0        10.8     14.2
+ff, 2.7 V, -40 C            2.37      2.52      1.90      0       1         0        11.8     13.1
+ss, 2.7 V, 125 C            1.93      2.36      2.79      15.1    1         0        8.3      16.7
+tt, 2.7 V, -40 C            2.19      2.21      2.04      0       1         0        10.3     14.7
 limit                       1         3         3                 1         0 or 1
-=========================== ========= ========= ========= ======= ========= ======== ======== ========= ======
+=========================== ========= ========= ========= ======= ========= ======== ======== =========
 
 pulses_after_high counts the phase pulses that rise after the first high decision of the upward
 ramp. It is 0 at every run. The decision taken in a slot is captured at the next raw edge, and the
@@ -117,41 +134,69 @@ pulse of the slot in which the high sample was taken rose before SAMPLE, so the 
 high decision stops is the very next one. pulses_ok is 1 when PH1 and PH2 rising edges alternate
 over the whole run, starting with PH1, and no phase moves while EN is low.
 
-At ff_3v6_125 the two phases overlap for about 0.2 ns per transition below 10 % of VDDIO. At
-ss, 2.7 V, 125 C the dead time reaches 3.01 ns and the edges 2.77 ns.
+At ss, 2.7 V, 125 C the edges are 2.79 ns and the dead time at half of VDDIO is 1.93 ns, so the
+falling phase is still above 10 % when the other rises above 10 %, for about 0.5 ns a transition
+(15 ns over the run). Both phases are then far below the pump diodes' conduction.
 
-Supply current at tt_3v3_27, from the same run:
+Supply current, from the same runs:
 
-============================================ =========
-figure                                       value
-============================================ =========
-every slot skipped (DEC high), EN high       69 uA
-every slot fired, into 2 x 18.5 pF            2.73 mA
-charge per fired pulse beyond the load's CV  5.5 pC
-============================================ =========
+============================================ =========== =========== ===========
+figure                                       ss_2v7_m40  tt_3v3_27   ff_3v6_125
+============================================ =========== =========== ===========
+every slot skipped (DEC high), EN high       65 uA       106 uA      156 uA
+every slot fired, into 2 x 18.5 pF           2.26 mA     3.05 mA     3.49 mA
+charge per fired pulse beyond the load's CV  5.0 pC      12.6 pC     16.7 pC
+============================================ =========== =========== ===========
 
-The fixed part comes from the clock path, the delay lines and the three flip-flop clocks, all of
-which switch at 40 MHz, and is 49 uA at ss_2v7_m40 and 86 uA at ff_3v6_125. In regulation the
-driver adds 5.5 pC and the pump's bottom plates for each fired pulse, so at 5 M pulses a second
-it draws about 100 uA before the bottom plates. This is above the 80 uA planned for the clock
-driver and bottom plates.
+The fixed part comes mostly from the two RC delays, whose MIMs are charged and discharged at
+20 MHz, and from pclk and the multiplexers, which switch at 40 MHz. The charge per pulse is mostly
+the crowbar current of the 260 / 120 stage, which grows quickly with VDDIO. In regulation at about
+5 M pulses a second the driver draws about 170 uA at tt_3v3_27 before the bottom plates. This is
+above the 80 uA planned for the clock driver and bottom plates, and above the 100 uA of the previous
+three-step driver.
+
+Simulation cost
+---------------
+
+The clock driver and the comparator hold most of the IP's MOS, so their cost per simulated
+microsecond was measured in the clock_comparator testbench (2.2 us, one thread, `rusage all`),
+against the previous cells (190 and 109 MOS). CPU time was taken on a shared machine and varies by
+about a third between runs, so the timepoint and iteration counts are the firmer figures.
+
+=================== =========== ====== ======= ========= ========= ==========
+truncation control  cells       corner CPU (s) accepted  rejected  iterations
+=================== =========== ====== ======= ========= ========= ==========
+default (trtol 7)   previous    tt     44.2    8805      2469      51509
+default (trtol 7)   previous    ss     45.7    8436      2324      49967
+default (trtol 7)   these       tt     9.5     7778      1933      38407
+default (trtol 7)   these       ss     9.0     7664      1604      36757
+trtol 2 (testbench) previous    tt     76.3    16552     6407      92850
+trtol 2 (testbench) previous    ss     77.2    15984     6363      91083
+trtol 2 (testbench) these       tt     16.3    12914     4332      63516
+trtol 2 (testbench) these       ss     16.0    12478     4252      61623
+=================== =========== ====== ======= ========= ========= ==========
+
+Here tt is tt_3v3_27 and ss is ss_2v7_m40. At equal settings the two cells cost about a quarter of
+what they did. Most of the gain is the device count (299 to 113 MOS). The rest comes from fewer
+edges per slot: the raw edge now also ends SAMPLE and clocks the comparator's reset, and the
+dead-time and sample delays are single RC nodes instead of eleven inverter stages. The testbench's
+0.5 ns maximum step sets a floor of 4400 accepted timepoints, so the count falls less than the time.
 
 Design notes
 ------------
 
-The first netlist had four inverters after the phase NAND, so both phases idled high and pulsed
-low. The output chain has three.
+The first RC delays used a 16 x 16 um MIM for SAMPLE, which made the idle current 118 uA at
+tt_3v3_27. The 11 x 11 um MIM with a longer resistor gives the same delay at 106 uA. A 7 x 7 um
+MIM with L 40 um ran into a false operating point of the poly resistor at tt_3v3_27 (no pulses,
+negative supply current), and was dropped.
 
-The delay line sets the dead time at every corner. Nine stages at L 1 gave 2.0 ns at ff_3v6_125
-but 3.7 ns at ss, 2.7 V, 125 C. Nine stages at L 0.8 gave 1.4 ns at ff_3v6_125, where the phases
-overlapped below 10 % for much longer. Seven stages at L 1 are the compromise in the table.
-
-Two testbench faults were found and fixed on the way: the latch's power-up settling was counted as
-a decision, and edge counts taken as means of 0/1 vectors were compared without rounding.
+A larger pre-driver (100 / 48, NOR 40 / 10) did not lower the charge per pulse but raised it to
+20 pC, and a smaller one (36 / 16) left it unchanged, so the two-step taper was kept.
 
 Not run
 -------
 
 No layout exists, and the phases were loaded with capacitors rather than the pump branches, so the
 regulated pulse rate and the bottom-plate current are estimates. No mismatch run was made on the
-driver. The VCCD 1.62 V with VDDIO 3.6 V crossing was not run because the block has no VCCD input.
+driver. The whole-IP testbench was not run with these cells. The VCCD 1.62 V with VDDIO 3.6 V
+crossing was not run because the block has no VCCD input.

@@ -4,8 +4,9 @@ comparator
 The comparator decides once in every half period whether the divider tap VFB stands above the
 reference VREF. It is a StrongARM latch with a PMOS input pair, clocked by SAMPLE from the clock
 driver, followed by a set-reset latch that holds the decision DEC until the next sample. DEC high
-means VFB above VREF, so VHV is high enough and the next pump pulse is skipped. A small sequential
-block derives the ready flag VHV_OK from the decisions. All devices are 5 V devices on VDDIO.
+means VFB above VREF, so VHV is high enough and the next pump pulse is skipped. Two small latches
+derive the ready flag VHV_OK from the decisions. All devices are 5 V devices on VDDIO. The cell has
+44 MOS, two res_xhigh_po resistors and three MIM capacitors.
 
 Decision
 --------
@@ -16,7 +17,11 @@ input pair charges the x nodes. The side whose gate is lower carries more curren
 rises first, and the cross-coupled pairs regenerate. The VFB side winning means VFB below VREF.
 Each output drives one inverter, and the inverters drive a NAND set-reset latch, so out_ref high
 sets DEC and out_fb high clears it. The inverters keep the latch's state from loading one output
-more than the other.
+more than the other. DEC is taken straight from the latch.
+
+SAMPLE rises about 9 ns after each raw clock edge and falls at the next raw edge, so the latch
+evaluates for 13 to 17 ns and is reset for 8 to 12 ns. The decision is held by the set-reset latch
+through the reset, which is when the clock driver captures it.
 
 The pair's body is on VDDIO. At ss_2v7_m40 the input common mode of 1.2 V leaves the tail node at
 about 2.6 V, enough to keep the pair in saturation.
@@ -40,10 +45,22 @@ VREF carries a 10 pF MIM inside the cell, against the 5 kohm reference source.
 Ready flag
 ----------
 
-Two flip-flops, both cleared while ARM is low, are clocked three inverter delays after SAMPLE falls,
-so that a decision that resolves late is still caught. seen_low is set by a low decision and holds.
-ok is set by a high decision while seen_low is already set, holds, and drives VHV_OK. While every
-decision is high (VREF at 0 V, for example), VHV_OK never rises. ARM low clears both at once.
+Both flags are latches of two inverters, written by NMOS stacks against a weak (L 2 um) keeper
+and cleared by PMOS switches while ARM is low:
+
+========= ======================================================== ==============================
+flag      set by                                                   cleared by
+========= ======================================================== ==============================
+seen      DEC low (the latch's complement high) while ARM is high  ARM low
+VHV_OK    DEC high while seen is set and ARM is high               ARM low
+========= ======================================================== ==============================
+
+The flags follow the latch's levels rather than a clock. DEC changes once per decision and is held
+between samples, so each decision is seen once. VHV_OK therefore rises a few gate delays after the
+first high decision that follows a low one, and never while every decision is high (VREF at 0 V,
+for example). seen rises through a long-channel inverter, so that a falling DEC is already low when
+seen arrives at the VHV_OK stack. ARM low clears both flags at once, and the state is defined at
+power-up because ARM is low then.
 
 Ports
 -----
@@ -78,10 +95,12 @@ input isolation             res_xhigh_po_0p69, L 1;           about 2.9 kohm and
                             MIM 22 x 22
 regeneration                4 / 0.5 PMOS, 2 / 0.5 NMOS        small, for speed
 reset switches              1 / 0.5 NMOS                      clear x and out nodes within the reset
-output buffers              2 / 1                             equal, state-independent loads
-set-reset latch             NAND2, 2 / 2
+output buffers              2 / 0.5 PMOS, 1 / 0.5 NMOS        equal, state-independent loads
+set-reset latch             NAND2, 4 / 4                      also drives DEC and the flags
+flag keepers                1 / 2, seen 1 and 0.5 / 2         weak, so the writes win; slow seen rise
+flag writes                 2 / 0.5 NMOS, clear 4 / 0.5 PMOS
+VHV_OK driver               4 / 2
 reference MIM               five 32 x 32                      about 10 pF
-flag clock delay            two inverters 1 / 0.5 at L 1
 =========================== ================================= ===========================================
 
 The schematic carries estimated wire loads of 3 to 20 fF on the internal nodes and on DEC.
@@ -94,82 +113,117 @@ driver, which drives SAMPLE from the clock driver and feeds DEC back into it. VR
 5 kohm, VFB through 2 kohm with 10 pF. t_decision runs from SAMPLE rising to DEC settled (90 % or
 10 % of VDDIO) and is the largest over the changes of DEC, where the input lies within one ramp
 step (about 8 mV) of the threshold. decision_slack is the time from DEC settled to the next raw
-edge at the retiming flip-flops, and t_resolve the largest time from SAMPLE rising to either latch
+edge at the select latches, and t_resolve the largest time from SAMPLE rising to either latch
 output crossing half of VDDIO, over every sample. Kickback is the peak-to-peak swing of VFB and VREF
-over 150 ns and 100 ns windows in which the bench holds both, and kickback_at_sample the largest
+over 150 ns and 100 ns windows in which the testbench holds both, and kickback_at_sample the largest
 departure of either input from its source at the sampling instants in those windows.
 
-=========================== ========== ======== ========= ========= ========= =========== ========= ========== ======
-clock_comparator bench      t_decision decision t_resolve kickback  kickback  kickback at vhv_ok_ok idd        CPU
-                            (ns)       slack    max (ns)  VFB (mV)  VREF (mV) sample (mV)           (uA)       (s)
+=========================== ========== ======== ========= ========= ========= =========== ========= ==========
+clock_comparator testbench  t_decision decision t_resolve kickback  kickback  kickback at vhv_ok_ok idd
+                            (ns)       slack    max (ns)  VFB (mV)  VREF (mV) sample (mV)           (uA)
                                        (ns)
-=========================== ========== ======== ========= ========= ========= =========== ========= ========== ======
-ss_2v7_m40                  5.6        8.7      3.3       1.25      1.37      0.23        1         26         62
-tt_3v3_27                   2.0        13.8     0.9       0.71      0.74      0.18        1         46         52
-ff_3v6_125                  2.0        13.4     0.8       1.47      1.37      0.41        1         60         59
-ff, 2.7 V, -40 C            4.2        12.5     2.3       0.81      0.74      0.13        1         29         42
-ss, 2.7 V, 125 C            4.1        4.1      2.1       1.10      1.32      0.17        1         32         42
-tt, 2.7 V, -40 C            4.7        10.9     2.7       0.99      1.02      0.17        0         27         47
+=========================== ========== ======== ========= ========= ========= =========== ========= ==========
+ss_2v7_m40                  4.7        12.3     3.1       1.28      1.42      0.59        1         20
+tt_3v3_27                   1.8        13.1     0.9       0.78      0.76      0.10        1         35
+ff_3v6_125                  1.7        12.3     0.7       1.35      1.25      0.35        1         45
+ff, 2.7 V, -40 C            3.3        9.9      2.2       0.81      0.77      0.35        1         21
+ss, 2.7 V, 125 C            4.0        12.6     2.1       1.16      1.35      0.46        1         25
+tt, 2.7 V, -40 C            3.7        10.8     2.6       1.04      1.06      0.45        1         20
 limit                       8          > 0                2         2                     1
-=========================== ========== ======== ========= ========= ========= =========== ========= ========== ======
+=========================== ========== ======== ========= ========= ========= =========== ========= ==========
 
-At ss_2v7_m40, SAMPLE rises 11.3 ns after the raw edge, so SAMPLE delay, decision and the 1 ns
-of gates ahead of the retiming flip-flops add up to about 18 ns of the 22 ns allowed. At ss,
-2.7 V, 125 C the sum is about 22 ns, and the slack at the flip-flops is 4.1 ns.
+At ss_2v7_m40, SAMPLE rises 8.6 ns after the raw edge and DEC settles 4.7 ns later, 12.3 ns before
+the next raw edge, so SAMPLE delay, decision and the gates ahead of the select latches take about
+13 ns of the 22 ns allowed. The smallest slack, 9.9 ns, is at ff, 2.7 V, -40 C, where the poly and
+MIM delay of SAMPLE is longest (11.8 ns).
 
 vhv_ok_ok is 1 when VHV_OK stays low until the first high decision of the upward ramp (the first
 450 ns of decisions are all high), rises within 25 ns of that decision, falls within 10 ns of ARM
 falling, stays low after ARM returns while the decisions are high, and is set again by the
 low-then-high decisions at the end of the run.
 
-The comparator's current (idd) includes SAMPLE's inverters, the dummies and the flag logic at
-40 MS/s. It is above the 20 uA planned for the comparator at tt_3v3_27, mostly because the dummy
-gates are switched in every sample.
+The comparator's current (idd) includes SAMPLE's inverters, the dummies and the flags at 40 MS/s.
+It is above the 20 uA planned for the comparator at tt_3v3_27, mostly because the dummy gates are
+switched in every sample.
 
-Offset
-------
+Decisions near the threshold
+----------------------------
 
-The offset was taken with a separate short deck (the comparator alone, SAMPLE from a 40 MHz bench
-source, VFB ramped from 1.18 to 1.22 V and back over 1.2 us each, about 0.8 mV a sample), as the
-mean of the upward and downward thresholds at the sampling instants. Nominal at tt_3v3_27 it is
-0.02 mV with 0.9 mV between the two directions. Ten fixed-seed mismatch samples at tt_3v3_27 gave
--0.8 to 7.5 mV, mean 3.4 mV, standard deviation 2.8 mV (127 s of CPU for the ten).
+A separate short deck (the comparator alone, SAMPLE from a bench source through 50 ohm, high for
+15 ns of every 25 ns, VFB ramped from 1.18 to 1.22 V and back over 1.2 us each, about 0.8 mV a
+sample, VFB through 2 kohm with 10 pF, VREF through 5 kohm) gives the largest input difference,
+at the source, that was decided the wrong way. It runs with trtol=2, as the testbench does.
 
-Design notes
-------------
+=========================== ===========================
+slow ramp, trtol 2          largest wrong decision (mV)
+=========================== ===========================
+ss_2v7_m40                  1.3
+tt_3v3_27                   0.3
+ff_3v6_125                  0.3
+ff, 2.7 V, -40 C            2.0
+ss, 2.7 V, 125 C            1.2
+tt, 2.7 V, -40 C            0.5
+=========================== ===========================
 
-Without the dummies and the input isolation, each sample kicked VFB by 8 mV and VREF by 11 mV peak
-to peak at tt_3v3_27. Full-size dummies driven as fast as the tail gave up their charge before the
-pair formed its own, and left 4 to 5 mV of fast transient. The isolation brought the transient
-under 1.5 mV at every run in the table.
+The input at the gates lags the source by about 0.7 mV on this ramp, so 0.3 mV is a clean result.
+The nominal offset is therefore under 1 mV at every run. The 2.0 mV at ff, 2.7 V, -40 C is left
+over from the time step (below), since trtol=1 gives 0.4 mV there.
 
-With a NOR set-reset latch on the outputs, the NMOS of the NOR whose output is already low turned on
-with no drain voltage, loading the output that confirms the held state more than the one that
-flips it. At ff, 2.7 V, -40 C the comparator decided low at VFB 9 mV above VREF after a run of high
-decisions. The inverter buffers and the NAND latch removed that case from the testbench.
+The same deck, taking the offset as the mean of the upward and downward thresholds at the sampling
+instants, gave -0.8 to 7.5 mV over ten fixed-seed mismatch samples at tt_3v3_27, with a mean of
+3.2 mV and a standard deviation of 2.8 mV, and a hysteresis of 0.1 to 0.9 mV (45 s of CPU for the
+ten).
 
-At first the flag flip-flops were clocked by SAMPLE falling. At ss_2v7_m40 a decision that resolved
-at the end of SAMPLE reached VHV_OK one sample late. The flag clock is now delayed by two
-long-channel inverters.
+Wrong decisions and their cause
+-------------------------------
 
-Known miss
-----------
+With the default truncation control (trtol 7) and the testbench's 0.5 ns maximum step, decisions
+within about 9 mV of the threshold followed a repeating pattern at 2.7 V and -40 C with tt or ff
+devices (up to 9.5 mV wrong at ff, 2.7 V, -40 C on the slow ramp). The cause is numerical, not in
+the circuit:
 
-At 2.7 V and -40 C with tt or ff devices, some decisions near the threshold do not follow the
-input. In the clock_comparator testbench at tt, 2.7 V, -40 C one sample with VFB 6.9 mV below VREF
-was decided high, right after a low decision, and set VHV_OK early, so vhv_ok_ok is 0 there. The
-slow offset ramp shows the same thing: at ff, 2.7 V, -40 C decisions within about 9 mV of the
-threshold follow a pattern that repeats every few samples, while tt_3v3_27, ss_2v7_m40 and
-ff_3v6_125 give no wrong decision beyond 3 mV. Removing the dummies leaves one wrong decision at
-ff, 2.7 V, -40 C on the slow ramp, but the testbench at tt, 2.7 V, -40 C still shows extra
-decision changes and kickback rises to 7.5 mV at ff_3v6_125. The cause has not been found. A likely suspect is the large
-common-mode swing of the local gate nodes during evaluation, converted to a differential error by
-the unequal source impedances of VFB and VREF. In the loop the miss acts as an uncertainty of up to
-about 60 mV at VHV at these crossings, and at worst an early VHV_OK.
+- The gate nodes at the sampling instants were clean, and the waveforms of right and wrong samples
+  matched until the latch regenerated, where the simulator took steps of about 0.4 ns.
+- The same schematic with a 0.05 ns maximum step decided every sample within 0.3 mV, at tt and ff,
+  2.7 V, -40 C. With trtol=1 the largest wrong decision was 1.2 mV.
+- Under the trapezoidal rule the growth factor of a regenerating mode, (1 + h/2tau)/(1 - h/2tau),
+  turns negative once the step h exceeds twice the regeneration time constant tau, so the
+  differential changes sign at each step and the result depends on where the steps fall. That
+  placement repeats with the sampling phase, which gives the repeating pattern. The cold corners
+  with tt or ff devices regenerate fastest.
+
+The fix is tighter truncation control, not a circuit change. method=gear still left 8 mV wrong at
+tt, 2.7 V, -40 C and took 50 % more timepoints. trtol=3 left 3.7 mV, while trtol=2 leaves the
+figures above at about two thirds more timepoints than the default (see the clock driver's note). The
+clock_comparator testbench therefore runs with trtol=2, and every deck that simulates this
+comparator needs the same setting.
+
+A loose charge tolerance undoes the fix, because the latch's small node charges then never limit
+the step. The slow ramp at ff, 2.7 V, -40 C with a 1 ns maximum step, as in the whole-IP deck, gave:
+
+=============================================== ============== ===========================
+options                                         timepoints     largest wrong decision (mV)
+=============================================== ============== ===========================
+abstol=1e-10 chgtol=1e-13                       4026           20.0
+abstol=1e-10 chgtol=1e-13 trtol=2 (0.5 ns step) 6997           15.5
+abstol=1e-10 chgtol=1e-15                       7811           2.8
+abstol=1e-10 trtol=2                            8689           0.5
+trtol=2                                         8684           0.5
+=============================================== ============== ===========================
+
+With abstol=1e-10 and trtol=2 at tt, 2.7 V, -40 C the largest wrong decision was 1.2 mV. A deck
+that simulates this comparator must keep chgtol at its default and set trtol=2.
+
+Two circuit changes were tried before the cause was found, and neither helped on the coarse step:
+output buffers with a higher threshold (NMOS 0.5 / 1), against memory through the set-reset
+latch, and a double-tail latch whose outputs are held high by the x nodes. The first double-tail
+sizing decided before the x nodes rose, because its hold devices (2 um) were weaker than the latch
+NMOS, and inverted most decisions. Both were dropped.
 
 Not run
 -------
 
 No layout exists. The mismatch run covers ten samples at tt_3v3_27 only, not ss_2v7_m40. Noise was
-not estimated. The input time constant was not checked against the divider's own lag in the whole
-IP.
+not estimated. Kickback was measured with VFB fed through 2 kohm and 10 pF, not from the divider
+itself. The input time constant was not checked against the divider's
+own lag in the whole IP, and the whole-IP testbench was not run with this cell.

@@ -7,6 +7,10 @@ shifter's start-up capacitor and cascode gates on VBIAS cannot disturb VFB. Each
 ladder in parallel whose capacitive ratio equals the resistive one, so the taps follow VHV during
 the start-up ramp without the lag of the bare resistors. The schematic is xschem/divider.sch.
 
+The feedback string is three resistor instances and the bias string two. A poly plate on VFB is the
+sixth res_xhigh_po instance. The earlier version used 48 string units and one plate, and its
+resistors cost about as much simulation time per Newton iteration as every transistor of the IP.
+
 Ports
 -----
 
@@ -14,7 +18,7 @@ Ports
 port   direction function
 ====== ========= ==============================================================
 VHV    inout     regulated output, top of both strings
-VFB    out       feedback tap, 6 of 40 units (0.15 VHV)
+VFB    out       feedback tap, 3 of 20 parts of the feedback string (0.15 VHV)
 VBIAS  out       bias tap, middle of the bias string (0.5 VHV)
 VSS    inout     ground and substrate
 ====== ========= ==============================================================
@@ -22,105 +26,172 @@ VSS    inout     ground and substrate
 Feedback string
 ---------------
 
-R1 to R40 are 40 equal res_xhigh_po_0p69 units, 0.69 um by 63.4 um, 200 kohm each at the
-typical corner (8.0 Mohm and 1.0 uA at 8.0 V). VFB is the top of R6, and TAP20 (the top of R20) is
-the one intermediate node of the ladder.
+The string is 8.0 Mohm (1.0 uA at 8.0 V), split into 20 parts of 400 kohm. Every resistor is
+res_xhigh_po_1p41, so the poly width corner changes every part alike and leaves the ratio alone.
 
-The resistor model raises or lowers a unit's resistance with its voltage to the layer beneath it.
-Over substrate, the upper units would be 0.2 to 0.4 % lower than the lower ones, and the ratio
-would sit 0.185 % high (measured at every corner with an earlier version). R23 to R40 are therefore
-drawn in one n-well tied to VHV (D1, 2660 um2 and 216 um, is its junction to substrate), which
-balances the coefficient over the string and leaves the DC ratio 0.009 % low. The well's junction
-capacitance sits on VHV, where it does no harm.
+====== ============== ========== ========= ============= ===========================================
+device from / to      size (um)  value     body          reason
+====== ============== ========== ========= ============= ===========================================
+R1     VFB / VSS      1.41 x     1.2 Mohm  VSS           3 parts, sets the tap
+                      812.46
+R2     MID / VFB      1.41 x     3.4 Mohm  VSS           8.5 parts, lower half of the top
+                      2301.86
+R3     VHV / MID      1.41 x     3.4 Mohm  n-well on VHV 8.5 parts, upper half of the top
+                      2301.86
+D1     VSS / VHV      6500 um2,            n-well        junction of the n-well of R3
+                      390 um
+R6     VFB / VFB      5.73 x 630 plate     VSS           poly capacitance that tracks the poly
+                                                         corner (see the ladder)
+====== ============== ========== ========= ============= ===========================================
+
+The width is 1.41 um for matching (see Mismatch). The lengths are in the exact ratio 3 : 8.5 : 8.5.
+The head resistance (about 136 ohm an instance) moves the ratio by 0.006 %, which is left
+uncorrected.
+
+Substrate voltage coefficient
+-----------------------------
+
+The resistance of res_xhigh_po falls as the poly rises above the layer beneath it, by about
+0.05 % per volt. With a bottom part from 0 to 1.2 V and a top part from 1.2 to 8.0 V over
+substrate, the top sits on average 4 V higher than the bottom, and the ratio would be 0.185 % high
+at 8.0 V. Putting the whole top part in an n-well on VHV overshoots, to 0.174 % low. The top part
+is therefore split at 0.575 VHV. R2 lies over substrate and R3 in an n-well on VHV, so R2 sits on
+average 2.9 V above its substrate and R3 1.7 V below its well. The mean over R2 and R3 is then
+0.6 V, as for R1. Integrated along the strips, the ratio error of this split is 0.002 % at
+8.0 V. The well's junction capacitance and the poly-to-well capacitance of R3 sit on VHV and MID,
+where the ladder absorbs them.
+
+The kit model lumps the coefficient onto the upper terminal of each instance rather than
+integrating it along the strip. For the split above the model gives +0.055 % at 8.0 V (0.15009 in
+every corner of the table below), while two parts over substrate would read +0.32 % and 20 equal
+units over substrate +0.185 %. The lengths follow the physical balance, not the model's lumped
+figure.
 
 Compensating ladder
 -------------------
 
-Each ladder capacitor spans a group of units with C x R equal in every group: C1 from VFB to VSS
-(6 units), C2 from TAP20 to VFB (14 units) and C3 from VHV to TAP20 (20 units). At 8.5 V the
-capacitors see 1.3 V, 3.0 V and 4.3 V, so no series pairs are needed. Each is built from 0.5 pF
-unit cells of one size plus one small trim cell, so that the MIM corner, which moves the edge of
-every cell alike, leaves the ratios unchanged.
+Each ladder capacitor spans one resistor with C x R equal, net of the parasitic loads of its nodes.
+The capacitors are built from 0.5 pF cells (15.66 um square) plus one trim cell each, so the MIM
+corner, which moves the edge of every cell alike, leaves the ratios unchanged.
 
-======== ======================= ============= ===================================================
-device   value                   bottom plate  reason
-======== ======================= ============= ===================================================
-C1       18 x 0.5 pF + 0.420 pF  VSS           sets the fast ratio at VFB
-C2       8 x 0.5 pF + 0.286 pF   VFB           nominal 6/14 of C1 scaled to 10 pF
-C3       6 x 0.5 pF + 0.013 pF   VHV           trimmed so that TAP20 follows 0.5 VHV
-R49      xhigh_po plate,         (VSS beneath) offsets the corner spread of the bottom plate of C2
-         5.73 um by 500 um
-======== ======================= ============= ===================================================
+====== =========== ======================== ============= =============================================
+device from / to   value                    bottom plate  reason
+====== =========== ======================== ============= =============================================
+C1     VFB / VSS   25 x 0.5 pF + 0.27 pF    VSS           sets the fast ratio at VFB, less the
+                   (12.77 pF)                             comparator input and poly loads on VFB
+C2     MID / VFB   10 x 0.5 pF + 0.17 pF    VFB           spans R2
+                   (5.17 pF)
+C3     VHV / MID   10 x 0.5 pF + 0.22 pF    VHV           spans R3, larger than C2 by the net poly
+                   (5.22 pF)                              load on MID
+====== =========== ======================== ============= =============================================
 
-VFB carries 13.7 pF of MIM (C1 and C2) and about 0.3 pF of poly plate.
+At 8.5 V the capacitors see 1.3 V, 3.6 V and 3.6 V, so no series pairs are needed. MID carries
+no bottom plate, since a fixed load there does not follow the MIM corner and moved MID by
+plus or minus 0.15 % between ss_2v7_m40 and ff_3v6_125. The bottom plate of C2 is on VFB
+instead, where the larger node capacitance halves its effect.
 
-The ladder was trimmed on the ramp testbench with every parasitic of the node included: the
-resistors' own substrate capacitance (0.106 fF/um2 of poly, which the resistor model contains),
-the 3 % bottom-plate estimate of C2 on VFB, the wire loads, and the comparator's input, modelled as
-one pfet_g5v0d10v5 of 16/2 um with its gate on VFB in saturation.
+The comparator's input on VFB is part of the trim: about 1 pF of MIM behind 2.9 kohm of poly, and
+the gate of its 16 / 2 um input device. The comparator's MIM tracks the ladder, but the gate, the
+wire load and the bottom plate of C2 (together about 0.22 pF) do not. R6 adds 0.38 pF
+of poly capacitance on VFB. Poly moves by plus or minus 19 % over the corners and MIM by about
+12 %, so the plate cancels the fixed loads over the corners. Without R6 the tap error at the end of
+the ramp ranged from -0.085 % (ss_2v7_m40) to +0.144 % (ff_3v6_125). With R6 it ranges from
+-0.023 % to +0.040 %.
 
-Two choices keep the trim valid at every corner. C3 has its bottom plate on VHV rather than on
-TAP20, because a bottom plate on an inner node does not follow the MIM corner (plus or minus 11 %)
-and spread the tap error over the corners by 0.75 %. The bottom plate of C2 on VFB still pulls
-VFB by a fixed amount, and the poly capacitance of R49 pulls it by an amount that follows the poly
-corner (plus or minus 19 %). Over the MIM corner the two move in opposite directions. With R49 the
-tap error spread between ss_2v7_m40 and ff_3v6_125 fell from 0.36 % to 0.05 %.
-
-Note that the trim depends on the comparator's input capacitance. Removing the bench's input
-device moves the fast ratio by 0.58 % at tt_3v3_27, about 0.1 % for every 10 fF at VFB. If the
-comparator's input differs from the 16/2 um device of the testbench by more than about 15 fF, the
-trim cell of C1 must be resized.
+Note that the trim holds only for this comparator. About 10 fF more or less on VFB moves the fast
+ratio by 0.05 %.
 
 Bias string
 -----------
 
-R41 to R48 are 8 units of res_xhigh_po_0p69, 0.69 um by 634 um, 2 Mohm each (16 Mohm, 0.5 uA at
-8.0 V), over substrate. VBIAS is the top of R44. C4 (4.5 pF, VHV to VBIAS) and C5 (4.0 pF, VBIAS
-to VSS) form its ladder, with C4 larger by the bottom plate of C4 and the loads on VBIAS. Each sees
-at most 4.3 V at 8.5 V.
+R4 and R5 are two res_xhigh_po_0p69 of 0.69 um by 2536.06 um, 8 Mohm each (16 Mohm, 0.5 uA at
+8.0 V), over substrate. VBIAS is the node between them. The substrate coefficient puts VBIAS
+0.11 % high, which is of no consequence for a bias. C4 (4.54 pF, VHV to VBIAS, bottom plate on
+VBIAS) and C5 (4.00 pF, VBIAS to VSS) form its ladder, with C4 larger by the loads on VBIAS: its
+own bottom plate, the poly of R4 and R5, the shifter's start-up capacitor and cascode gates. Each
+sees at most 4.3 V at 8.5 V. The bias string shares no node with the feedback string but VHV.
 
 Results
 -------
 
 All figures are from the schematic, from benches/divider_ramp.sp. VHV is driven from a bench
-source through 10 ohm, held at zero for 1 us, ramped at 4 V/us to 8.0 V (ending at 3 us), and held.
-A second copy held at 8.0 V gives the DC ratio and the operating point. VFB is loaded with the
-16/2 um input device, and VBIAS with a 0.2 pF MIM (the shifter's start-up capacitor) and a 5/0.5 um
-cascode gate. The ramp errors are the largest value from VHV = 2 V to the end of the ramp, and the
-after errors are taken 12 us after the ramp ends.
+source through 10 ohm into the 20 pF VHV load, held at zero for 1 us, ramped at 4 V/us to 8.0 V
+(ending at 3 us), and held. VFB of the ramped copy drives the real comparator cell, idle (SAMPLE
+and ARM low, VREF from 5 kohm). A second copy held at 8.0 V gives the DC ratio and the operating
+point. VBIAS of each copy carries a 0.2 pF MIM (the shifter's start-up capacitor) and a 5 / 0.5 um
+cascode gate. In the static copy the far side of the start-up capacitor steps by 3 V in 1 ns at
+10 us. The ramp errors are the largest value from VHV = 2 V to the end of the ramp, and the after
+errors are taken 12 us after the ramp ends.
 
 ============================ ========== ========== ========== ============ ============
 figure                       tt_3v3_27  ss_2v7_m40 ff_3v6_125 ss, 2.7 V,   ff, 2.7 V,
                                                               125 C        -40 C
 ============================ ========== ========== ========== ============ ============
-ratio_dc                     0.149986   0.149986   0.149986   0.149986     0.149986
-ratio_err_pct_ramp           0.023      0.036      0.032      0.033        0.034
-ratio_err_pct_after          0.014      0.014      0.006      0.013        0.009
-tap_err_pct_ramp             0.014      0.027      0.041      0.024        0.043
-tap_err_pct_after            0.005      0.005      0.015      0.004        0.018
+ratio_dc                     0.15009    0.15009    0.15008    0.15008      0.15009
+ratio_err_pct_ramp           0.069      0.112      0.079      0.117        0.074
+ratio_err_pct_after          0.042      0.067      0.040      0.070        0.036
+tap_err_pct_ramp             0.020      0.055      0.023      0.060        0.023
+tap_err_pct_after            0.015      0.010      0.016      0.013        0.021
+tap_err_signed_pct (3 us)    -0.020     +0.031     -0.014     +0.040       -0.023
 i_div_ua (both strings)      1.50       1.77       1.31       1.77         1.31
-VBIAS / VHV during the ramp  0.4987 to  0.4987 to  0.4988 to  0.4987 to    0.4988 to
-                             0.5006     0.4999     0.5014     0.4999       0.5015
-op_node_max_v                7.80       7.80       7.80       7.80         7.80
-CPU time (s)                 10.6       9.9        10.1       10.3         10.6
+VBIAS / VHV during the ramp  0.5007 to  0.5006 to  0.5007 to  0.5006 to    0.5007 to
+                             0.5008     0.5007     0.5008     0.5007       0.5008
+vbias_kick_mv                67.4       66.3       68.6       66.3         68.6
+ratio_kick_pct               0.0025     0.0022     0.0028     0.0022       0.0028
+op_node_max_v                8.00       8.00       8.00       8.00         8.00
+CPU time (s)                 4.3        5.1        5.2        4.2          4.7
 ============================ ========== ========== ========== ============ ============
 
 ratio_err_pct is \|VFB/VHV/0.15 - 1\| and tap_err_pct is \|VFB/VHV over ratio_dc - 1\|, both in
 percent. The limits are 0.3 % on the ratio and 0.2 % on the tap error, during the ramp and 12 us
-after it. op_node_max_v is the highest node voltage inside either string at the operating point,
-which rules out the false high-voltage solution that res_xhigh_po can give. ngspice drops the
-resistor's temperature coefficient, which moves every unit alike and leaves the ratio unchanged,
-but the divider current at the temperature extremes is only as accurate as the corner's sheet
-resistance.
+after it. op_node_max_v is the highest voltage on either end of every resistor body (R1 to R6 in
+both copies) and on MID at the operating point, which rules out the false high-voltage solution
+that res_xhigh_po can give. ngspice drops the resistor's temperature coefficient, which moves every
+part alike and leaves the ratio unchanged, but the divider current at the temperature extremes is
+only as accurate as the corner's sheet resistance.
+
+The kick of 3 V through 0.2 pF moves VBIAS by 66 to 69 mV and the ratio VFB / VHV of the same copy
+by at most 0.0028 %. VFB itself moves by 0.42 to 0.54 mV, because VHV dips by about 3 mV in the
+bench's 10 ohm source as C4 passes the kick on, and VFB follows VHV.
+
+CPU time is the user time of one `signoff sim` run of the bench. The 48-unit divider took 10.2 s
+at tt_3v3_27 in the earlier bench (one input device as the comparator), and 19.2 s in the present
+bench.
+
+Mismatch
+--------
+
+The kit's resistor mismatch is 4.64 % over the square root of W x L (in um). For R1 this is
+0.137 %, for R2 and R3 0.081 % each, which gives a ratio sigma of 0.126 %. The 40 units of
+0.69 um by 63.4 um in the earlier string gave 0.264 %. A run of 10 samples at ss_2v7_m40 (seed 5)
+gave a ratio sigma of 0.130 % of the mean, and ratio_dc from 0.14971 to 0.15034.
+
+Mismatch leaves the capacitive ratio where it is and moves the resistive one, so the taps settle
+from the one to the other. Over the 10 samples tap_err_pct_ramp reached 0.32 % and
+tap_err_pct_after 0.26 % (sigma 0.09 % for each), against the 0.2 % that holds at every corner.
+The ratio error against 0.15 stayed within 0.23 % in every sample. At 2.85 um width the resistor
+mismatch would halve, at four times the poly area, and the poly loads would need a new trim.
 
 Design notes
 ------------
 
-The first ladder (10, 4.3 and 3 pF with every bottom plate on the low side and the resistors over
-substrate) gave tap errors of 0.41 % at ss_2v7_m40 and 0.47 % at ff_3v6_125 after a trim at
-tt_3v3_27. Moving the bottom plate of C3 to VHV and using unit cells cut the spread to 0.25 %. The
-n-well under R23 to R40 removed the 0.185 % DC ratio error but widened the spread to 0.36 %,
-because the poly-to-well capacitance couples VHV into the string. R49 then closed the spread.
+- The first trim of the new ladder made C3 smaller than C2 instead of larger (a sign error in the
+  MID node equation). MID lagged by 3.4 % and VFB by 5.6 %. C3 now exceeds C2 by the net poly
+  load on MID.
+- With the bottom plate of C2 on MID, MID moved by plus or minus 0.15 % over the MIM corner, and
+  VFB with it. The bottom plate was moved to VFB.
+- The remaining fixed loads on VFB spread the tap error from -0.085 % at ss_2v7_m40 to +0.144 % at
+  ff_3v6_125. R6 brings it within -0.023 % to +0.040 %.
+- The earlier 48-unit divider, trimmed against a single 16 / 2 um input device, lagged by 7.7 %
+  during the ramp once the real comparator (with its 1 pF input MIM) loaded VFB. Its C1 was never
+  trimmed for that load.
 
-Not run: mismatch (the resistor and MIM mismatch models are in the kit but no fixed-seed run was
-made), the extracted layout, and a kick on VBIAS from the real shifter.
+Layout notes: a 2.3 mm strip must be folded, and the folds joined in metal become separate
+devices with their own heads. Either LVS merges series strips of one resistor, or the schematic
+must list the strips, which reinstates instances. The n-well of R3 is estimated at 6500 um2 and
+390 um, and the bottom plates at 3 % of each MIM.
+
+Run: the ramp bench at the five corners of the table, and 10 mismatch samples at ss_2v7_m40.
+Not run: the extracted layout (not drawn), a kick on VBIAS from the real shifter, the comparator
+sampling at 20 MHz during the ramp (its kickback is covered in doc/comparator.rst), and the whole-IP
+transient with the new divider.
