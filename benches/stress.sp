@@ -12,16 +12,16 @@ rref vref_s vref 5k
 vclk clk_s 0 pulse(0 {vccd} 0 1n 1n 24n 50n)
 rclk clk_s clk 50
 
-* reset released after the ramp, and pulsed again at 17 us with the switch on
-vrst rst_s 0 pwl(0 0 1.1u 0 1.101u {vccd} 17u {vccd} 17.001u 0 17.1u 0 17.101u {vccd})
+* reset released after the ramp, and pulsed again at 12 us with the switch on
+vrst rst_s 0 pwl(0 0 1.1u 0 1.101u {vccd} 12u {vccd} 12.001u 0 12.1u 0 12.101u {vccd})
 rrst rst_s rst_n 50
 
-* enable, shut-down at 24 us, restart 20 us later
-ven en_s 0 pwl(0 0 1.2u 0 1.201u {vccd} 24u {vccd} 24.001u 0 44u 0 44.001u {vccd})
+* enable, shut-down at 16 us, restart 20 us later
+ven en_s 0 pwl(0 0 1.2u 0 1.201u {vccd} 16u {vccd} 16.001u 0 36u 0 36.001u {vccd})
 ren en_s en 50
 
 * program pulses: a long one, a short gap, then one across the reset
-vprog prog_s 0 pwl(0 0 12u 0 12.001u {vccd} 15u {vccd} 15.001u 0 15.5u 0 15.501u {vccd} 22u {vccd} 22.001u 0)
+vprog prog_s 0 pwl(0 0 8u 0 8.001u {vccd} 10u {vccd} 10.001u 0 10.5u 0 10.501u {vccd} 15u {vccd} 15.001u 0)
 rprog prog_s prog 50
 
 xdut vddio 0 vccd clk rst_n en prog ready fault vref vhv vout hoylift
@@ -34,6 +34,6 @@ cfault fault 0 10f
 
 * abstol looser than the default, for speed; trtol tighter, since a coarse step flips
 * the comparator's latch near its threshold (see doc/comparator.rst)
-.options abstol=1e-10 trtol=2
-.tran 1n 56u
+.options abstol=1e-10 trtol=2 cshunt=1e-14
+.tran 1n 46u
 .end

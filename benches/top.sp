@@ -1,7 +1,7 @@
 hoylift whole-IP bench: start-up, ready, regulation with the switch open, switch closing, regulation with it closed
 .include ../spice/hoylift.spice
 
-.param t_en=0.1u t_prog=11.5u t_stop=16u
+.param t_en=0.1u t_prog=8u t_stop=11.5u
 
 * supplies
 vddio_src vddio_s 0 {vdd}
@@ -34,7 +34,7 @@ cfault fault 0 10f
 
 * abstol looser than the default, for speed; trtol tighter, since a coarse step flips
 * the comparator's latch near its threshold (see doc/comparator.rst)
-.options abstol=1e-10 trtol=2
+.options abstol=1e-10 trtol=2 cshunt=1e-14
 .tran 1n {t_stop}
 
 .control

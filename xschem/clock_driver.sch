@@ -321,13 +321,14 @@ C {devices/lab_pin.sym} 3220 1200 0 0 {name=l234 lab=VDDIO}
 C {devices/lab_pin.sym} 3220 1230 0 0 {name=l235 lab=last_b}
 C {devices/lab_pin.sym} 3220 1170 0 0 {name=l236 lab=VDDIO}
 T {PH1 gate and two-step driver for 18.5 pF} 3660 -100 0 0 0.2 0.2 {}
+T {select PMOS on the rail side: its source and drain stay at VDDIO, so the 24 um gate cannot kick the floating select node} 3660 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 0 0 0 {name=M54 L=0.5 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 3580 0 0 0 {name=l237 lab=pclk}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l237 lab=sel1_b}
 C {devices/lab_pin.sym} 3620 0 0 0 {name=l238 lab=VDDIO}
 C {devices/lab_pin.sym} 3620 30 0 0 {name=l239 lab=ph1_g_p}
 C {devices/lab_pin.sym} 3620 -30 0 0 {name=l240 lab=VDDIO}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 200 0 0 {name=M55 L=0.5 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 3580 200 0 0 {name=l241 lab=sel1_b}
+C {devices/lab_pin.sym} 3580 200 0 0 {name=l241 lab=pclk}
 C {devices/lab_pin.sym} 3620 200 0 0 {name=l242 lab=VDDIO}
 C {devices/lab_pin.sym} 3620 230 0 0 {name=l243 lab=ph1_g}
 C {devices/lab_pin.sym} 3620 170 0 0 {name=l244 lab=ph1_g_p}
@@ -371,13 +372,14 @@ C {devices/capa.sym} 4000 0 0 0 {name=C12 value=100f m=1 device="wire load"}
 C {devices/lab_pin.sym} 4000 -30 0 0 {name=l273 lab=PH1}
 C {devices/lab_pin.sym} 4000 30 0 0 {name=l274 lab=VSS}
 T {PH2 gate and two-step driver for 18.5 pF} 4460 -100 0 0 0.2 0.2 {}
+T {select PMOS on the rail side, as for PH1} 4460 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 0 0 0 {name=M62 L=0.5 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 4380 0 0 0 {name=l275 lab=pclk}
+C {devices/lab_pin.sym} 4380 0 0 0 {name=l275 lab=sel2_b}
 C {devices/lab_pin.sym} 4420 0 0 0 {name=l276 lab=VDDIO}
 C {devices/lab_pin.sym} 4420 30 0 0 {name=l277 lab=ph2_g_p}
 C {devices/lab_pin.sym} 4420 -30 0 0 {name=l278 lab=VDDIO}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 200 0 0 {name=M63 L=0.5 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 4380 200 0 0 {name=l279 lab=sel2_b}
+C {devices/lab_pin.sym} 4380 200 0 0 {name=l279 lab=pclk}
 C {devices/lab_pin.sym} 4420 200 0 0 {name=l280 lab=VDDIO}
 C {devices/lab_pin.sym} 4420 230 0 0 {name=l281 lab=ph2_g}
 C {devices/lab_pin.sym} 4420 170 0 0 {name=l282 lab=ph2_g_p}
