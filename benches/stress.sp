@@ -34,6 +34,7 @@ cfault fault 0 10f
 
 * abstol looser than the default, for speed; trtol tighter, since a coarse step flips
 * the comparator's latch near its threshold (see doc/comparator.rst)
-.options abstol=1e-10 trtol=2 cshunt=1e-14
-.tran 1n 46u
+.options abstol=1e-10 trtol=2
+* a fixed largest step, as in the top bench
+.tran 0.5n 46u 0 0.5n
 .end

@@ -34,8 +34,10 @@ cfault fault 0 10f
 
 * abstol looser than the default, for speed; trtol tighter, since a coarse step flips
 * the comparator's latch near its threshold (see doc/comparator.rst)
-.options abstol=1e-10 trtol=2 cshunt=1e-14
-.tran 1n {t_stop}
+.options abstol=1e-10 trtol=2
+* a fixed largest step: left to its default (a fiftieth of the run), the first steps jump over
+* clock edges and the clock driver can start in a state that never samples
+.tran 0.5n {t_stop} 0 0.5n
 
 .control
 set num_threads=1

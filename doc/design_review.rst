@@ -29,7 +29,7 @@ Findings of the first review
        1.4 pF per stage was chosen, below the plan's window, to favour the fast-corner ripple
        (see doc/pump_branch.rst).
      - pump_branch at ss_2v7_m40 and ff_3v6_125; top t_startup_us and t_switch_us
-     - block met; top see README
+     - block met; top at ss_2v7_m40 does not run (doc/simulation.rst)
    * - R2
      - A decision landing mid-pulse, a SAMPLE taken from gated phases, or a repeated phase after a
        skip breaks the skip loop.
@@ -102,7 +102,7 @@ Findings of the first review
      - minor
      - Timed in the first cut.
      - timed top and stress runs
-     - over the 180 s budget, see README
+     - over the 180 s budget: about 500 s for top at tt_3v3_27 (doc/simulation.rst)
 
 Cases of the second reading
 ---------------------------

@@ -52,3 +52,30 @@ doc/comparator.rst). Together these cut the CPU time of the profile by a factor 
 flipped the sign of the comparator latch's small differential during regeneration, so decisions
 near the threshold followed the time grid instead of the input (doc/comparator.rst). The whole-IP
 decks set trtol=2, which held the wrong decisions to about 1 mV on the comparator's slow-ramp deck.
+
+**Timestep collapse in the phase NOR.** With the cheaper clock driver, the stress sequence at
+tt_3v3_27 stopped with ngspice's "timestep too small" at the first pump pulses. The cause was the
+order of the two PMOS in each phase NOR, which left a floating select node half on and the phase
+gate in contention for the whole pulse (doc/clock_driver.rst). The select PMOS now sits on the rail
+side, and the sequence runs at tt_3v3_27 and ff_3v6_125.
+
+**Whole-IP runs failing at ss_2v7_m40 (open).** At ss_2v7_m40 the whole-IP transient still does
+not run. The top deck stops with "timestep too small" at 0.28 us, at the first pump pulses, with
+the trouble reported at the phase line, and the stress deck stops or crawls at 1.35 us, when the
+first window closes. A reduced deck (the clock driver, two level shifters and both pump branches)
+shows the same failure and ran through with capacitors in place of the pump branches, so the
+floating-well pump and its driver together are the stiff part. The attempts so far:
+
+1. Integration and tolerances, on the reduced deck: default tolerances, trtol 1 and 2, reltol 1e-4,
+   vntol 1e-4, itl4 100, method=gear with and without maxord 2, xmu 0.3, rshunt from 1e9 to 1e12.
+   Each stopped, or crawled, near the same instant. On the top deck, method=gear and the chosen
+   tolerances both failed in the transient operating point, at a pump well.
+2. A shunt capacitance on every node (cshunt). 5 fF and more let the reduced deck run through at
+   ss_2v7_m40, but with 10 fF the whole IP at tt_3v3_27 started with SAMPLE stuck high and never
+   pumped, so the option is not used.
+3. gmin 1e-10, on the top deck. The run at ss_2v7_m40 then started from a false solution with VHV at
+   14.65 V and never pumped, and with VHV and VOUT held at 0 V by .ic for the operating point it had
+   not started the transient after 5 minutes. Not used.
+
+The whole-IP rows at ss_2v7_m40 (and the mismatch samples, which run there) give no figure and stand
+in signoff/pending. The block benches of every cell run at ss_2v7_m40 (see each cell's note).
