@@ -1,12 +1,12 @@
 hoylift whole-IP bench: start-up, ready, regulation with the switch open, switch closing, regulation with it closed
 .include ../spice/hoylift.spice
 
-.param t_en=0.1u t_prog=8u t_stop=11.5u
+.param t_en=1.2u t_prog=9u t_stop=12.5u
 
-* supplies
-vddio_src vddio_s 0 {vdd}
+* supplies ramp up together over 1 us, so that every node starts from a known state
+vddio_src vddio_s 0 pwl(0 0 1u {vdd})
 rddio vddio_s vddio 1
-vccd_src vccd_s 0 {vccd}
+vccd_src vccd_s 0 pwl(0 0 1u {vccd})
 rccd vccd_s vccd 1
 
 * reference, a few kilohms of source
@@ -16,7 +16,7 @@ rref vref_s vref 5k
 * logic inputs through 50 ohm with 1 ns edges
 vclk clk_s 0 pulse(0 {vccd} 0 1n 1n 24n 50n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 30n 0 31n {vccd})
+vrst rst_s 0 pwl(0 0 1.1u 0 1.101u {vccd})
 rrst rst_s rst_n 50
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+1n} {vccd})
 ren en_s en 50
@@ -35,8 +35,7 @@ cfault fault 0 10f
 * abstol looser than the default, for speed; trtol tighter, since a coarse step flips
 * the comparator's latch near its threshold (see doc/comparator.rst)
 .options abstol=1e-10 trtol=2
-* a fixed largest step: left to its default (a fiftieth of the run), the first steps jump over
-* clock edges and the clock driver can start in a state that never samples
+* a fixed largest step, as in the stress sequence
 .tran 0.5n {t_stop} 0 0.5n
 
 .control
