@@ -29,7 +29,7 @@ Findings of the first review
        1.4 pF per stage was chosen, below the plan's window, to favour the fast-corner ripple
        (see doc/pump_branch.rst).
      - pump_branch at ss_2v7_m40 and ff_3v6_125; top t_startup_us and t_switch_us
-     - block met; top at ss_2v7_m40 does not run (doc/simulation.rst)
+     - block met; top samples at ss_2v7_m40 start in 4.2 us, the nominal run does not end (open)
    * - R2
      - A decision landing mid-pulse, a SAMPLE taken from gated phases, or a repeated phase after a
        skip breaks the skip loop.
@@ -52,14 +52,14 @@ Findings of the first review
      - The stress bench takes the source of the instant (higher diffusion of a PMOS, lower of an
        NMOS) and prints gate to the other diffusion, gate and source to the well, and every MIM.
      - stress at every corner; pump_branch gs_fwd_max, gd_rev_max
-     - see README
+     - met at ff_3v6_125 (4.52 V, 8.12 V); ss_2v7_m40 stress stops (open)
    * - R5
      - A restart meets wells still charged from the last run.
      - serious
      - Restart measured in the stress sequence after 20 us off, and held to the start-up limit by the
        project's row restart_time (case C1).
      - stress t_restart_us at every corner
-     - see README
+     - 1.46 us at ff_3v6_125; ss_2v7_m40 open
    * - R6
      - RST_N in ON turned the low side on while the high side was still on.
      - serious
@@ -96,7 +96,7 @@ Findings of the first review
      - minor
      - The two plates' junctions to their wells give the path; each MIM's voltage is printed.
      - stress mim_v_max; pump_branch mim_v_max
-     - see README
+     - 4.998 V at ff_3v6_125 (pump stage 4, at the restart), within 5.0 V with no margin
    * - R12
      - CPU time of the whole-IP runs unmeasured.
      - minor
@@ -120,7 +120,7 @@ Cases of the second reading
      - A restart from 0 V with charged wells can miss the 10 us start-up limit, and no row held it.
      - Project row restart_time, max 10 us, on stress t_restart_us at every corner.
      - stress
-     - see README
+     - 1.46 us at ff_3v6_125; ss_2v7_m40 open
    * - C2
      - Ripple is larger with the switch open (21.5 pF) than closed, and top measured only closed.
      - top raises PROG after a 2 us regulation window with the switch open, and ripple_pp is the

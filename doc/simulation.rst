@@ -59,23 +59,29 @@ order of the two PMOS in each phase NOR, which left a floating select node half 
 gate in contention for the whole pulse (doc/clock_driver.rst). The select PMOS now sits on the rail
 side, and the sequence runs at tt_3v3_27 and ff_3v6_125.
 
-**Whole-IP runs failing at ss_2v7_m40 (open).** At ss_2v7_m40 the whole-IP transient still does
-not run. The top deck stops with "timestep too small" at 0.28 us, at the first pump pulses, with
-the trouble reported at the phase line, and the stress deck stops or crawls at 1.35 us, when the
-first window closes. A reduced deck (the clock driver, two level shifters and both pump branches)
-shows the same failure and ran through with capacitors in place of the pump branches, so the
-floating-well pump and its driver together are the stiff part. The attempts so far:
+**Whole-IP runs failing at ss_2v7_m40.** At ss_2v7_m40 the top deck, which then started from an
+operating point at full supply, stopped with "timestep too small" at 0.28 us, at the first pump
+pulses, and at tt_3v3_27 it sometimes started with SAMPLE stuck high, so that the pump never ran
+and the supply current rose to 1.04 mA. Whether it did depended on the run's length, which sets
+ngspice's first time steps. The operating point of the whole IP has no good solution: the floating
+wells have no DC path but reverse junctions, and ngspice fell back to a transient operating point
+that left the logic of the clock driver in arbitrary states. Attempts that did not cure it:
 
-1. Integration and tolerances, on the reduced deck: default tolerances, trtol 1 and 2, reltol 1e-4,
-   vntol 1e-4, itl4 100, method=gear with and without maxord 2, xmu 0.3, rshunt from 1e9 to 1e12.
-   Each stopped, or crawled, near the same instant. On the top deck, method=gear and the chosen
-   tolerances both failed in the transient operating point, at a pump well.
+1. Integration and tolerances, on a reduced deck (the clock driver, two level shifters and both pump
+   branches): default tolerances, trtol 1 and 2, reltol 1e-4, vntol 1e-4, itl4 100, method=gear with
+   and without maxord 2, xmu 0.3, rshunt from 1e9 to 1e12. Each stopped, or crawled, near the same
+   instant.
 2. A shunt capacitance on every node (cshunt). 5 fF and more let the reduced deck run through at
-   ss_2v7_m40, but with 10 fF the whole IP at tt_3v3_27 started with SAMPLE stuck high and never
-   pumped, so the option is not used.
-3. gmin 1e-10, on the top deck. The run at ss_2v7_m40 then started from a false solution with VHV at
-   14.65 V and never pumped, and with VHV and VOUT held at 0 V by .ic for the operating point it had
-   not started the transient after 5 minutes. Not used.
+   ss_2v7_m40, but with 10 fF the whole IP at tt_3v3_27 started with SAMPLE stuck high.
+3. gmin 1e-10. The run at ss_2v7_m40 then started from a false solution with VHV at 14.65 V and never
+   pumped, and with VHV and VOUT held at 0 V by .ic for the operating point it had not started the
+   transient after 5 minutes.
+4. A fixed largest step of 0.5 ns. This made the runs repeatable but did not cure the start.
 
-The whole-IP rows at ss_2v7_m40 (and the mismatch samples, which run there) give no figure and stand
-in signoff/pending. The block benches of every cell run at ss_2v7_m40 (see each cell's note).
+Fix: the top deck now ramps VDDIO and VCCD from zero over 1 us, releases RST_N at 1.1 us and raises
+EN at 1.2 us, as the stress sequence always did and as a power-up does. Every node then starts from
+the trivial solution at zero supply. With this start the top deck runs at tt_3v3_27 and ff_3v6_125,
+and mismatch samples 1 and 3 at ss_2v7_m40 ran in about 10 minutes with every figure met. The
+nominal run at ss_2v7_m40 and samples 2 and 4 had not ended after 20 minutes, and the stress
+sequence at ss_2v7_m40 still stops with "timestep too small" at 1.53 us at the phase line PH1. Both
+stay open in signoff/pending.
