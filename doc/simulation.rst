@@ -85,3 +85,10 @@ and mismatch samples 1 and 3 at ss_2v7_m40 ran in about 10 minutes with every fi
 nominal run at ss_2v7_m40 and samples 2 and 4 had not ended after 20 minutes, and the stress
 sequence at ss_2v7_m40 still stops with "timestep too small" at 1.53 us at the phase line PH1. Both
 stay open in signoff/pending.
+
+**Poly resistor model at the last time point (open).** The stress run at tt_3v3_27 ended with the
+clock driver's RC delay node (late_rc, a 2.2 um long res_xhigh_po into a MIM) at 590 kV at its
+last time point, 46 us, so vgs_max reads 590261 V at xdut.xclock.xm5. Every earlier point is
+ordinary, and the same run gives vds_max 8.08 V and t_restart_us 4.63 us. The kit's res_xhigh_po
+body resistance is an expression of its own terminal voltages, and such a short unit is the most
+exposed to it. The fix is to build that delay without so short a poly unit; it is not made yet.

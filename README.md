@@ -39,17 +39,18 @@ CORNER=...`, `leak` is the leak bench, all under `signoff sim` at the named corn
 | VHV minus switch gate before the command (0.5 V) | 0.077 | 0.094, 0.095 (samples 1, 3) | 0.064 | top |
 | switch command to VOUT at 7.6 V (3 us) | 0.48 | 0.88, 0.91 (samples 1, 3) | 0.33 | top |
 | supply current at typical (0.7 mA, stretch 0.35 mA) | 0.290 | | | top |
-| largest abs Vgs (5.5 V) | not ended | stops at 1.53 us | 4.52 (comparator xm31) | stress |
-| largest abs Vds (10.5 V) | not ended | stops at 1.53 us | 8.12 (switch xm1) | stress |
-| largest MIM voltage (5.0 V, own figure) | not ended | stops at 1.53 us | 4.998 (pump stage 4) | stress |
-| restart after 20 us off, EN to 7.6 V (10 us, own row) | not ended | stops at 1.53 us | 1.46 | stress |
+| largest abs Vgs (5.5 V) | 590261, a model fault at the last point (see below) | stops at 1.53 us | 4.52 (comparator xm31) | stress |
+| largest abs Vds (10.5 V) | 8.08 (switch xm1) | stops at 1.53 us | 8.12 (switch xm1) | stress |
+| largest MIM voltage (5.0 V, own figure) | 590258, the same fault | stops at 1.53 us | 4.998 (pump stage 4) | stress |
+| restart after 20 us off, EN to 7.6 V (10 us, own row) | 4.63 | stops at 1.53 us | 1.46 | stress |
 | shifter and switch from VHV, closed, 125 C (0.5 uA) | 0.013 | 0.007 | 0.027 | leak |
 | shifter and switch from VHV, open, 125 C (0.5 uA) | 0.016 | 0.014 | 0.020 | leak |
 
 The top figures at tt_3v3_27 and ff_3v6_125 and mismatch samples 1 and 3 at ss_2v7_m40 come from
 the runs of a `signoff run` in a clean clone, which was stopped before its end; `signoff sim ... top
---corner ss_2v7_m40 --samples 4` gave the same figures for samples 1 and 3. The stress figures at ff_3v6_125 come from `signoff sim ... stress`, and the stress run
-at tt_3v3_27 had not ended when this table was written. The leak figures come from `signoff sim ...
+--corner ss_2v7_m40 --samples 4` gave the same figures for samples 1 and 3. The stress figures come from `signoff sim ... stress` at each corner. At tt_3v3_27 the last
+time point of the run puts 590 kV on the clock driver's RC delay node (a 2.2 um res_xhigh_po into a
+MIM), a fault of the poly resistor model that the stress measurement reports as it finds it. The leak figures come from `signoff sim ...
 leak` at each corner, at 125 C. Not yet run: the full 30 mismatch samples, and a whole `signoff run`
 to its end.
 
