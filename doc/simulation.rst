@@ -88,7 +88,7 @@ stay open in signoff/pending.
 
 **Poly resistor model at the last time point (open).** The stress run at tt_3v3_27 ended with the
 clock driver's RC delay node (late_rc, a 2.2 um long res_xhigh_po into a MIM) at 590 kV at its
-last time point, 46 us, so vgs_max reads 590261 V at xdut.xclock.xm5. Every earlier point is
-ordinary, and the same run gives vds_max 8.08 V and t_restart_us 4.63 us. The kit's res_xhigh_po
+last time point, 46 us, so vgs_max reads 590261 V at xdut.xclock.xm5. The run's other figures are
+ordinary (vds_max 8.08 V, t_restart_us 4.63 us); earlier points of that node were not examined. The kit's res_xhigh_po
 body resistance is an expression of its own terminal voltages, and such a short unit is the most
 exposed to it. The fix is to build that delay without so short a poly unit; it is not made yet.
