@@ -25,9 +25,10 @@ closes the switch. Every analog device is a 5 V device.
 ## Results
 
 All figures come from the schematic (xschem netlists with estimated wire loads; nothing is drawn or
-extracted yet), with the sequencer acting through ngspice's d_cosim and Icarus. Each names the run
-that made it: `top` is `make sim CORNER=...` (benches/top.sp), `stress` is `make stress
-CORNER=...`, `leak` is the leak bench, all under `signoff sim` at the named corner.
+extracted yet), with the sequencer acting through ngspice's d_cosim and Icarus. The last column
+names the bench: top (benches/top.sp, `make sim CORNER=...`), stress (benches/stress.py and
+benches/stress.sp, `make stress CORNER=...`) and leak (benches/leak.sp). The paragraph under the
+table says which run of each made the figures.
 
 | row (limit) | tt_3v3_27 | ss_2v7_m40 | ff_3v6_125 | run |
 |---|---|---|---|---|
@@ -48,10 +49,11 @@ CORNER=...`, `leak` is the leak bench, all under `signoff sim` at the named corn
 
 The top figures at tt_3v3_27 and ff_3v6_125 and mismatch samples 1 and 3 at ss_2v7_m40 come from
 the runs of a `signoff run` in a clean clone, which was stopped before its end; `signoff sim ... top
---corner ss_2v7_m40 --samples 4` gave the same figures for samples 1 and 3. The stress figures come from `signoff sim ... stress` at each corner. At tt_3v3_27 the last
-time point of the run puts 590 kV on the clock driver's RC delay node (a 2.2 um res_xhigh_po into a
-MIM), a fault of the poly resistor model that the stress measurement reports as it finds it. The leak figures come from `signoff sim ...
-leak` at each corner, at 125 C. Not yet run: the full 30 mismatch samples, and a whole `signoff run`
+--corner ss_2v7_m40 --samples 4` gave the same figures for samples 1 and 3. The stress figures
+come from `signoff sim ... stress` at each corner. At tt_3v3_27 the last time point of the run puts
+590 kV on the clock driver's RC delay node (a 2.2 um res_xhigh_po into a MIM), a fault of the poly
+resistor model that the stress measurement reports as it finds it. The leak figures come from
+`signoff sim ... leak` at each corner, at 125 C. Not yet run: the full 30 mismatch samples, and a whole `signoff run`
 to its end.
 
 Rows not yet met, and every part of the specification not built yet, are listed with their reasons
