@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification and the plan.
+The plan was reviewed before design work, against the specification and the plan alone.
 Each finding below came with a failing case worked by hand, and each was fixed in the circuit, the
 logic or the benches. A second reading of the plan raised cases C1 to C5, which are entered with
 the result of the shortest simulation that shows them. No limit of the specification was eased.
