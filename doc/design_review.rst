@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work, against the specification and the plan alone.
-Each finding below came with a failing case worked by hand, and each was fixed in the circuit, the
-logic or the benches. A second reading of the plan raised cases C1 to C5, which are entered with
-the result of the shortest simulation that shows them. No limit of the specification was eased.
+Each finding below came with a worked failing case, and each has a fix in the circuit, the logic or
+the benches, with the run that covers it and its status. A second reading of the plan raised cases
+C1 to C5, entered the same way. No limit of the specification was eased.
 Status is as of the runs named in the table, all from the schematic.
 
 Findings of the first review
