@@ -86,6 +86,13 @@ nominal run at ss_2v7_m40 and samples 2 and 4 had not ended after 20 minutes, an
 sequence at ss_2v7_m40 still stops with "timestep too small" at 1.53 us at the phase line PH1. Both
 stay open in signoff/pending.
 
+In the mismatch run of a clean clone (30 samples at ss_2v7_m40, first 26 seen), samples 1, 3, 8, 9,
+11, 14, 15, 18 and 19 regulated with every figure met (mean VHV 7.945 to 7.993 V), samples 12, 13, 16
+and 21 ended with VHV under 0.07 V because the pump never started, and the nominal run and samples
+2, 4, 5, 6 and 7 did not end within the bench's 20 minutes. A pump that never starts points at the
+start-up state of the clock driver (its dynamic select latches and ratioed last-phase latch, or its
+SAMPLE path) rather than at the simulator alone, and is the next thing to examine at ss_2v7_m40.
+
 **Poly resistor model at the last time point (open).** The stress run at tt_3v3_27 ended with the
 clock driver's RC delay node (late_rc, a 2.2 um long res_xhigh_po into a MIM) at 590 kV at its
 last time point, 46 us, so vgs_max reads 590261 V at xdut.xclock.xm5. The run's other figures are
