@@ -20,9 +20,6 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l5 lab=IN}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l7 lab=pre}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l8 lab=VSS}
-C {devices/capa.sym} 0 400 0 0 {name=C1 value=20f m=1 device="wire load"}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l9 lab=pre}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l10 lab=VSS}
 T {final stage into about 13 pF of pump capacitance} 460 -100 0 0 0.2 0.2 {}
 T {sets the 10 to 90 % edges, see doc/phase_driver.rst} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=M3 L=0.5 W=120 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -35,6 +32,3 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l15 lab=pre}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l16 lab=VSS}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l17 lab=OUT}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l18 lab=VSS}
-C {devices/capa.sym} 400 400 0 0 {name=C2 value=50f m=1 device="wire load"}
-C {devices/lab_pin.sym} 400 370 0 0 {name=l19 lab=OUT}
-C {devices/lab_pin.sym} 400 430 0 0 {name=l20 lab=VSS}
