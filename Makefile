@@ -7,7 +7,7 @@ PYTHON ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/hoylift_sequencer.vvp
 
-.PHONY: all build sim mc stress test deps unit signoff clean
+.PHONY: all build sim mc stress test deps unit signoff clean core layouts
 
 all: build
 
@@ -19,6 +19,21 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || (echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1)
+
+# layouts: each layout/CELL.tcl is a Magic script, run from the root, that writes build/layout/CELL.gds
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || (echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1)
+
+layouts: $(LAYOUTS)
+
+# the drawn cells' configurations need their layouts
+signoff: $(LAYOUTS)
 
 $(SEQUENCER): rtl/hoylift_sequencer.sv
 	@mkdir -p build/rtl
@@ -46,6 +61,18 @@ signoff: build
 	done
 
 test: deps build unit signoff
+
+# core: both drawn leaf cells, their DRC, LVS and extracted bench runs, then the whole IP.
+# CORE_SIM is the whole-IP run; it takes the extracted core once signoff/hoylift.toml gives the
+# core's cells their layout keys, and simulates their schematics until then. CORE_SIM= skips it.
+CORE_CELLS := phase_driver pump_branch
+CORE_SIM ?= signoff sim $(CONFIG) top --corner $(CORNER) --samples 0 -j 1
+
+core: build $(CORE_CELLS:%=build/layout/%.gds)
+	@for cell in $(CORE_CELLS); do \
+	  signoff run signoff/$$cell.toml || exit 1; \
+	done
+	$(CORE_SIM)
 
 clean:
 	rm -rf build
