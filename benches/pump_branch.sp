@@ -26,7 +26,7 @@ vhold8 out8 0 pwl(0 0 0.5u {vout_high})
 
 .save i(vhold7) i(vhold8) v(pha8) v(phb8) v(vin) v(out8)
 .save v(x8.n1) v(x8.n2) v(x8.n3) v(x8.n4) v(x8.n5) v(x8.n6) v(x8.n7) v(x8.n8) v(x8.n9)
-.save v(x8.mid5) v(x8.mid6) v(x8.mid7) v(x8.mid8) v(x8.mid9) v(x8.well5)
+.save v(x8.mid2) v(x8.mid3) v(x8.mid4) v(x8.mid5) v(x8.mid6) v(x8.mid7) v(x8.mid8) v(x8.mid9) v(x8.well5)
 
 .control
 set num_threads=1
@@ -96,7 +96,7 @@ foreach stage 1 2 3 4 5 6 7 8 9
   else
     let vphase = v(phb8)
   end
-  if $stage ge 5
+  if $stage ge 2
     let across_top = abs(v(x8.n$stage) - v(x8.mid$stage))
     let across_bottom = abs(v(x8.mid$stage) - vphase)
     meas tran top_max max across_top

@@ -122,181 +122,35 @@ C {devices/lab_pin.sym} 2800 130 0 0 {name=l78 lab=VSS}
 C {devices/capa.sym} 2880 100 0 0 {name=CW10 value=1f m=1 device="wire load"}
 C {devices/lab_pin.sym} 2880 70 0 0 {name=l79 lab=WELL10}
 C {devices/lab_pin.sym} 2880 130 0 0 {name=l80 lab=VSS}
-T {pump capacitors 1.4 pF, stages 5 to 9 as two 2.8 pF in series} 0 180 0 0 0.2 0.2 {}
 T {bottom plates (c1) on the phase side, 3% of C to substrate} 0 200 0 0 0.2 0.2 {}
 T {1.4 pF keeps the ff_3v6_125 charge per event under 3.9 pC with the ss_2v7_m40 current above twice the load} 0 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=C1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 270 0 0 {name=l81 lab=N1}
-C {devices/lab_pin.sym} 300 330 0 0 {name=l82 lab=PHA}
-C {devices/capa.sym} 380 300 0 0 {name=CB1 value=42f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 380 270 0 0 {name=l83 lab=PHA}
-C {devices/lab_pin.sym} 380 330 0 0 {name=l84 lab=VSS}
 C {devices/capa.sym} 600 700 0 0 {name=CW11 value=4f m=1 device="wire load"}
 C {devices/lab_pin.sym} 600 670 0 0 {name=l85 lab=N1}
 C {devices/lab_pin.sym} 600 730 0 0 {name=l86 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 270 0 0 {name=l87 lab=N2}
-C {devices/lab_pin.sym} 600 330 0 0 {name=l88 lab=PHB}
-C {devices/capa.sym} 680 300 0 0 {name=CB2 value=42f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 680 270 0 0 {name=l89 lab=PHB}
-C {devices/lab_pin.sym} 680 330 0 0 {name=l90 lab=VSS}
 C {devices/capa.sym} 900 700 0 0 {name=CW12 value=4f m=1 device="wire load"}
 C {devices/lab_pin.sym} 900 670 0 0 {name=l91 lab=N2}
 C {devices/lab_pin.sym} 900 730 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C3 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 270 0 0 {name=l93 lab=N3}
-C {devices/lab_pin.sym} 900 330 0 0 {name=l94 lab=PHA}
-C {devices/capa.sym} 980 300 0 0 {name=CB3 value=42f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 980 270 0 0 {name=l95 lab=PHA}
-C {devices/lab_pin.sym} 980 330 0 0 {name=l96 lab=VSS}
 C {devices/capa.sym} 1200 700 0 0 {name=CW13 value=4f m=1 device="wire load"}
 C {devices/lab_pin.sym} 1200 670 0 0 {name=l97 lab=N3}
 C {devices/lab_pin.sym} 1200 730 0 0 {name=l98 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C4 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 270 0 0 {name=l99 lab=N4}
-C {devices/lab_pin.sym} 1200 330 0 0 {name=l100 lab=PHB}
-C {devices/capa.sym} 1280 300 0 0 {name=CB4 value=42f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 1280 270 0 0 {name=l101 lab=PHB}
-C {devices/lab_pin.sym} 1280 330 0 0 {name=l102 lab=VSS}
 C {devices/capa.sym} 1500 700 0 0 {name=CW14 value=4f m=1 device="wire load"}
 C {devices/lab_pin.sym} 1500 670 0 0 {name=l103 lab=N4}
 C {devices/lab_pin.sym} 1500 730 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C5A model=cap_mim_m3_1 W=37.27 L=37.27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 270 0 0 {name=l105 lab=N5}
-C {devices/lab_pin.sym} 1500 330 0 0 {name=l106 lab=MID5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=C5B model=cap_mim_m3_1 W=37.27 L=37.27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 470 0 0 {name=l107 lab=MID5}
-C {devices/lab_pin.sym} 1500 530 0 0 {name=l108 lab=PHA}
-C {devices/capa.sym} 1580 300 0 0 {name=CB5A value=84f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 1580 270 0 0 {name=l109 lab=MID5}
-C {devices/lab_pin.sym} 1580 330 0 0 {name=l110 lab=VSS}
-C {devices/capa.sym} 1580 500 0 0 {name=CB5B value=84f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 1580 470 0 0 {name=l111 lab=PHA}
-C {devices/lab_pin.sym} 1580 530 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/diode.sym} 1660 400 0 0 {name=DU5 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1660 430 0 0 {name=l113 lab=MID5}
-C {devices/lab_pin.sym} 1660 370 0 0 {name=l114 lab=N5}
-C {sky130_fd_pr/diode.sym} 1720 400 0 0 {name=DL5 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 430 0 0 {name=l115 lab=PHA}
-C {devices/lab_pin.sym} 1720 370 0 0 {name=l116 lab=MID5}
-C {sky130_fd_pr/diode.sym} 1660 600 0 0 {name=DWU5 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
-C {devices/lab_pin.sym} 1660 630 0 0 {name=l117 lab=VSS}
-C {devices/lab_pin.sym} 1660 570 0 0 {name=l118 lab=N5}
-C {sky130_fd_pr/diode.sym} 1720 600 0 0 {name=DWL5 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 630 0 0 {name=l119 lab=VSS}
-C {devices/lab_pin.sym} 1720 570 0 0 {name=l120 lab=MID5}
 C {devices/capa.sym} 1800 700 0 0 {name=CW15 value=4f m=1 device="wire load"}
 C {devices/lab_pin.sym} 1800 670 0 0 {name=l121 lab=N5}
 C {devices/lab_pin.sym} 1800 730 0 0 {name=l122 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C6A model=cap_mim_m3_1 W=37.27 L=37.27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 270 0 0 {name=l123 lab=N6}
-C {devices/lab_pin.sym} 1800 330 0 0 {name=l124 lab=MID6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=C6B model=cap_mim_m3_1 W=37.27 L=37.27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 470 0 0 {name=l125 lab=MID6}
-C {devices/lab_pin.sym} 1800 530 0 0 {name=l126 lab=PHB}
-C {devices/capa.sym} 1880 300 0 0 {name=CB6A value=84f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 1880 270 0 0 {name=l127 lab=MID6}
-C {devices/lab_pin.sym} 1880 330 0 0 {name=l128 lab=VSS}
-C {devices/capa.sym} 1880 500 0 0 {name=CB6B value=84f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 1880 470 0 0 {name=l129 lab=PHB}
-C {devices/lab_pin.sym} 1880 530 0 0 {name=l130 lab=VSS}
-C {sky130_fd_pr/diode.sym} 1960 400 0 0 {name=DU6 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1960 430 0 0 {name=l131 lab=MID6}
-C {devices/lab_pin.sym} 1960 370 0 0 {name=l132 lab=N6}
-C {sky130_fd_pr/diode.sym} 2020 400 0 0 {name=DL6 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 430 0 0 {name=l133 lab=PHB}
-C {devices/lab_pin.sym} 2020 370 0 0 {name=l134 lab=MID6}
-C {sky130_fd_pr/diode.sym} 1960 600 0 0 {name=DWU6 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
-C {devices/lab_pin.sym} 1960 630 0 0 {name=l135 lab=VSS}
-C {devices/lab_pin.sym} 1960 570 0 0 {name=l136 lab=N6}
-C {sky130_fd_pr/diode.sym} 2020 600 0 0 {name=DWL6 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 630 0 0 {name=l137 lab=VSS}
-C {devices/lab_pin.sym} 2020 570 0 0 {name=l138 lab=MID6}
 C {devices/capa.sym} 2100 700 0 0 {name=CW16 value=4f m=1 device="wire load"}
 C {devices/lab_pin.sym} 2100 670 0 0 {name=l139 lab=N6}
 C {devices/lab_pin.sym} 2100 730 0 0 {name=l140 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=C7A model=cap_mim_m3_1 W=37.27 L=37.27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 270 0 0 {name=l141 lab=N7}
-C {devices/lab_pin.sym} 2100 330 0 0 {name=l142 lab=MID7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 500 0 0 {name=C7B model=cap_mim_m3_1 W=37.27 L=37.27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 470 0 0 {name=l143 lab=MID7}
-C {devices/lab_pin.sym} 2100 530 0 0 {name=l144 lab=PHA}
-C {devices/capa.sym} 2180 300 0 0 {name=CB7A value=84f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 2180 270 0 0 {name=l145 lab=MID7}
-C {devices/lab_pin.sym} 2180 330 0 0 {name=l146 lab=VSS}
-C {devices/capa.sym} 2180 500 0 0 {name=CB7B value=84f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 2180 470 0 0 {name=l147 lab=PHA}
-C {devices/lab_pin.sym} 2180 530 0 0 {name=l148 lab=VSS}
-C {sky130_fd_pr/diode.sym} 2260 400 0 0 {name=DU7 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 430 0 0 {name=l149 lab=MID7}
-C {devices/lab_pin.sym} 2260 370 0 0 {name=l150 lab=N7}
-C {sky130_fd_pr/diode.sym} 2320 400 0 0 {name=DL7 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 430 0 0 {name=l151 lab=PHA}
-C {devices/lab_pin.sym} 2320 370 0 0 {name=l152 lab=MID7}
-C {sky130_fd_pr/diode.sym} 2260 600 0 0 {name=DWU7 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 630 0 0 {name=l153 lab=VSS}
-C {devices/lab_pin.sym} 2260 570 0 0 {name=l154 lab=N7}
-C {sky130_fd_pr/diode.sym} 2320 600 0 0 {name=DWL7 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 630 0 0 {name=l155 lab=VSS}
-C {devices/lab_pin.sym} 2320 570 0 0 {name=l156 lab=MID7}
 C {devices/capa.sym} 2400 700 0 0 {name=CW17 value=4f m=1 device="wire load"}
 C {devices/lab_pin.sym} 2400 670 0 0 {name=l157 lab=N7}
 C {devices/lab_pin.sym} 2400 730 0 0 {name=l158 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=C8A model=cap_mim_m3_1 W=37.27 L=37.27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 270 0 0 {name=l159 lab=N8}
-C {devices/lab_pin.sym} 2400 330 0 0 {name=l160 lab=MID8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 500 0 0 {name=C8B model=cap_mim_m3_1 W=37.27 L=37.27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 470 0 0 {name=l161 lab=MID8}
-C {devices/lab_pin.sym} 2400 530 0 0 {name=l162 lab=PHB}
-C {devices/capa.sym} 2480 300 0 0 {name=CB8A value=84f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 2480 270 0 0 {name=l163 lab=MID8}
-C {devices/lab_pin.sym} 2480 330 0 0 {name=l164 lab=VSS}
-C {devices/capa.sym} 2480 500 0 0 {name=CB8B value=84f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 2480 470 0 0 {name=l165 lab=PHB}
-C {devices/lab_pin.sym} 2480 530 0 0 {name=l166 lab=VSS}
-C {sky130_fd_pr/diode.sym} 2560 400 0 0 {name=DU8 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
-C {devices/lab_pin.sym} 2560 430 0 0 {name=l167 lab=MID8}
-C {devices/lab_pin.sym} 2560 370 0 0 {name=l168 lab=N8}
-C {sky130_fd_pr/diode.sym} 2620 400 0 0 {name=DL8 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 430 0 0 {name=l169 lab=PHB}
-C {devices/lab_pin.sym} 2620 370 0 0 {name=l170 lab=MID8}
-C {sky130_fd_pr/diode.sym} 2560 600 0 0 {name=DWU8 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
-C {devices/lab_pin.sym} 2560 630 0 0 {name=l171 lab=VSS}
-C {devices/lab_pin.sym} 2560 570 0 0 {name=l172 lab=N8}
-C {sky130_fd_pr/diode.sym} 2620 600 0 0 {name=DWL8 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 630 0 0 {name=l173 lab=VSS}
-C {devices/lab_pin.sym} 2620 570 0 0 {name=l174 lab=MID8}
 C {devices/capa.sym} 2700 700 0 0 {name=CW18 value=4f m=1 device="wire load"}
 C {devices/lab_pin.sym} 2700 670 0 0 {name=l175 lab=N8}
 C {devices/lab_pin.sym} 2700 730 0 0 {name=l176 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 300 0 0 {name=C9A model=cap_mim_m3_1 W=37.27 L=37.27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 270 0 0 {name=l177 lab=N9}
-C {devices/lab_pin.sym} 2700 330 0 0 {name=l178 lab=MID9}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 500 0 0 {name=C9B model=cap_mim_m3_1 W=37.27 L=37.27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 470 0 0 {name=l179 lab=MID9}
-C {devices/lab_pin.sym} 2700 530 0 0 {name=l180 lab=PHA}
-C {devices/capa.sym} 2780 300 0 0 {name=CB9A value=84f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 2780 270 0 0 {name=l181 lab=MID9}
-C {devices/lab_pin.sym} 2780 330 0 0 {name=l182 lab=VSS}
-C {devices/capa.sym} 2780 500 0 0 {name=CB9B value=84f m=1 device="MIM bottom plate"}
-C {devices/lab_pin.sym} 2780 470 0 0 {name=l183 lab=PHA}
-C {devices/lab_pin.sym} 2780 530 0 0 {name=l184 lab=VSS}
-C {sky130_fd_pr/diode.sym} 2860 400 0 0 {name=DU9 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
-C {devices/lab_pin.sym} 2860 430 0 0 {name=l185 lab=MID9}
-C {devices/lab_pin.sym} 2860 370 0 0 {name=l186 lab=N9}
-C {sky130_fd_pr/diode.sym} 2920 400 0 0 {name=DL9 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 430 0 0 {name=l187 lab=PHA}
-C {devices/lab_pin.sym} 2920 370 0 0 {name=l188 lab=MID9}
-C {sky130_fd_pr/diode.sym} 2860 600 0 0 {name=DWU9 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
-C {devices/lab_pin.sym} 2860 630 0 0 {name=l189 lab=VSS}
-C {devices/lab_pin.sym} 2860 570 0 0 {name=l190 lab=N9}
-C {sky130_fd_pr/diode.sym} 2920 600 0 0 {name=DWL9 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 630 0 0 {name=l191 lab=VSS}
-C {devices/lab_pin.sym} 2920 570 0 0 {name=l192 lab=MID9}
 C {devices/capa.sym} 3000 700 0 0 {name=CW19 value=4f m=1 device="wire load"}
 C {devices/lab_pin.sym} 3000 670 0 0 {name=l193 lab=N9}
 C {devices/lab_pin.sym} 3000 730 0 0 {name=l194 lab=VSS}
-T {middle nodes of the series pairs are held between the plates by two matched reverse-biased junctions} 1800 680 0 0 0.2 0.2 {}
 C {devices/capa.sym} -100 700 0 0 {name=CW20 value=25f m=1 device="wire load"}
 C {devices/lab_pin.sym} -100 670 0 0 {name=l195 lab=PHA}
 C {devices/lab_pin.sym} -100 730 0 0 {name=l196 lab=VSS}
@@ -309,3 +163,251 @@ C {devices/lab_pin.sym} 0 930 0 0 {name=l200 lab=VSS}
 C {devices/capa.sym} 3000 900 0 0 {name=CW23 value=8f m=1 device="wire load"}
 C {devices/lab_pin.sym} 3000 870 0 0 {name=l201 lab=VOUT}
 C {devices/lab_pin.sym} 3000 930 0 0 {name=l202 lab=VSS}
+T {pump capacitors 1.4 pF per stage from 26.31 um cap_mim_m3_1 units: stage 1 one unit, stages 2 to 9 two units in series with two more} 0 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=C1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 270 0 0 {name=l1001 lab=N1}
+C {devices/lab_pin.sym} 300 330 0 0 {name=l1002 lab=PHA}
+C {devices/capa.sym} 380 300 0 0 {name=CB1 value=42f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 380 270 0 0 {name=l1003 lab=PHA}
+C {devices/lab_pin.sym} 380 330 0 0 {name=l1004 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C2U1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 270 0 0 {name=l1005 lab=N2}
+C {devices/lab_pin.sym} 600 330 0 0 {name=l1006 lab=MID2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 300 0 0 {name=C2U2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 270 0 0 {name=l1007 lab=N2}
+C {devices/lab_pin.sym} 660 330 0 0 {name=l1008 lab=MID2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 450 0 0 {name=C2L1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 420 0 0 {name=l1009 lab=MID2}
+C {devices/lab_pin.sym} 600 480 0 0 {name=l1010 lab=PHB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 450 0 0 {name=C2L2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 420 0 0 {name=l1011 lab=MID2}
+C {devices/lab_pin.sym} 660 480 0 0 {name=l1012 lab=PHB}
+C {devices/capa.sym} 720 300 0 0 {name=CB2U value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 720 270 0 0 {name=l1013 lab=MID2}
+C {devices/lab_pin.sym} 720 330 0 0 {name=l1014 lab=VSS}
+C {devices/capa.sym} 720 450 0 0 {name=CB2L value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 720 420 0 0 {name=l1015 lab=PHB}
+C {devices/lab_pin.sym} 720 480 0 0 {name=l1016 lab=VSS}
+C {sky130_fd_pr/diode.sym} 780 400 0 0 {name=DU2 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 780 370 0 0 {name=l1017 lab=N2}
+C {devices/lab_pin.sym} 780 430 0 0 {name=l1018 lab=MID2}
+C {sky130_fd_pr/diode.sym} 840 400 0 0 {name=DL2 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 840 370 0 0 {name=l1019 lab=MID2}
+C {devices/lab_pin.sym} 840 430 0 0 {name=l1020 lab=PHB}
+C {sky130_fd_pr/diode.sym} 780 600 0 0 {name=DWU2 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 780 570 0 0 {name=l1021 lab=N2}
+C {devices/lab_pin.sym} 780 630 0 0 {name=l1022 lab=VSS}
+C {sky130_fd_pr/diode.sym} 840 600 0 0 {name=DWL2 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 840 570 0 0 {name=l1023 lab=MID2}
+C {devices/lab_pin.sym} 840 630 0 0 {name=l1024 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C3U1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 270 0 0 {name=l1025 lab=N3}
+C {devices/lab_pin.sym} 900 330 0 0 {name=l1026 lab=MID3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 300 0 0 {name=C3U2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 270 0 0 {name=l1027 lab=N3}
+C {devices/lab_pin.sym} 960 330 0 0 {name=l1028 lab=MID3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 450 0 0 {name=C3L1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 420 0 0 {name=l1029 lab=MID3}
+C {devices/lab_pin.sym} 900 480 0 0 {name=l1030 lab=PHA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 450 0 0 {name=C3L2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 420 0 0 {name=l1031 lab=MID3}
+C {devices/lab_pin.sym} 960 480 0 0 {name=l1032 lab=PHA}
+C {devices/capa.sym} 1020 300 0 0 {name=CB3U value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 1020 270 0 0 {name=l1033 lab=MID3}
+C {devices/lab_pin.sym} 1020 330 0 0 {name=l1034 lab=VSS}
+C {devices/capa.sym} 1020 450 0 0 {name=CB3L value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 1020 420 0 0 {name=l1035 lab=PHA}
+C {devices/lab_pin.sym} 1020 480 0 0 {name=l1036 lab=VSS}
+C {sky130_fd_pr/diode.sym} 1080 400 0 0 {name=DU3 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 370 0 0 {name=l1037 lab=N3}
+C {devices/lab_pin.sym} 1080 430 0 0 {name=l1038 lab=MID3}
+C {sky130_fd_pr/diode.sym} 1140 400 0 0 {name=DL3 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 370 0 0 {name=l1039 lab=MID3}
+C {devices/lab_pin.sym} 1140 430 0 0 {name=l1040 lab=PHA}
+C {sky130_fd_pr/diode.sym} 1080 600 0 0 {name=DWU3 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 570 0 0 {name=l1041 lab=N3}
+C {devices/lab_pin.sym} 1080 630 0 0 {name=l1042 lab=VSS}
+C {sky130_fd_pr/diode.sym} 1140 600 0 0 {name=DWL3 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 570 0 0 {name=l1043 lab=MID3}
+C {devices/lab_pin.sym} 1140 630 0 0 {name=l1044 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C4U1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 270 0 0 {name=l1045 lab=N4}
+C {devices/lab_pin.sym} 1200 330 0 0 {name=l1046 lab=MID4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 300 0 0 {name=C4U2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 270 0 0 {name=l1047 lab=N4}
+C {devices/lab_pin.sym} 1260 330 0 0 {name=l1048 lab=MID4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 450 0 0 {name=C4L1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 420 0 0 {name=l1049 lab=MID4}
+C {devices/lab_pin.sym} 1200 480 0 0 {name=l1050 lab=PHB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 450 0 0 {name=C4L2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 420 0 0 {name=l1051 lab=MID4}
+C {devices/lab_pin.sym} 1260 480 0 0 {name=l1052 lab=PHB}
+C {devices/capa.sym} 1320 300 0 0 {name=CB4U value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 1320 270 0 0 {name=l1053 lab=MID4}
+C {devices/lab_pin.sym} 1320 330 0 0 {name=l1054 lab=VSS}
+C {devices/capa.sym} 1320 450 0 0 {name=CB4L value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 1320 420 0 0 {name=l1055 lab=PHB}
+C {devices/lab_pin.sym} 1320 480 0 0 {name=l1056 lab=VSS}
+C {sky130_fd_pr/diode.sym} 1380 400 0 0 {name=DU4 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 370 0 0 {name=l1057 lab=N4}
+C {devices/lab_pin.sym} 1380 430 0 0 {name=l1058 lab=MID4}
+C {sky130_fd_pr/diode.sym} 1440 400 0 0 {name=DL4 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 370 0 0 {name=l1059 lab=MID4}
+C {devices/lab_pin.sym} 1440 430 0 0 {name=l1060 lab=PHB}
+C {sky130_fd_pr/diode.sym} 1380 600 0 0 {name=DWU4 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 570 0 0 {name=l1061 lab=N4}
+C {devices/lab_pin.sym} 1380 630 0 0 {name=l1062 lab=VSS}
+C {sky130_fd_pr/diode.sym} 1440 600 0 0 {name=DWL4 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 570 0 0 {name=l1063 lab=MID4}
+C {devices/lab_pin.sym} 1440 630 0 0 {name=l1064 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C5U1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 270 0 0 {name=l1065 lab=N5}
+C {devices/lab_pin.sym} 1500 330 0 0 {name=l1066 lab=MID5}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 300 0 0 {name=C5U2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 270 0 0 {name=l1067 lab=N5}
+C {devices/lab_pin.sym} 1560 330 0 0 {name=l1068 lab=MID5}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 450 0 0 {name=C5L1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 420 0 0 {name=l1069 lab=MID5}
+C {devices/lab_pin.sym} 1500 480 0 0 {name=l1070 lab=PHA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 450 0 0 {name=C5L2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 420 0 0 {name=l1071 lab=MID5}
+C {devices/lab_pin.sym} 1560 480 0 0 {name=l1072 lab=PHA}
+C {devices/capa.sym} 1620 300 0 0 {name=CB5U value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 1620 270 0 0 {name=l1073 lab=MID5}
+C {devices/lab_pin.sym} 1620 330 0 0 {name=l1074 lab=VSS}
+C {devices/capa.sym} 1620 450 0 0 {name=CB5L value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 1620 420 0 0 {name=l1075 lab=PHA}
+C {devices/lab_pin.sym} 1620 480 0 0 {name=l1076 lab=VSS}
+C {sky130_fd_pr/diode.sym} 1680 400 0 0 {name=DU5 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 370 0 0 {name=l1077 lab=N5}
+C {devices/lab_pin.sym} 1680 430 0 0 {name=l1078 lab=MID5}
+C {sky130_fd_pr/diode.sym} 1740 400 0 0 {name=DL5 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 370 0 0 {name=l1079 lab=MID5}
+C {devices/lab_pin.sym} 1740 430 0 0 {name=l1080 lab=PHA}
+C {sky130_fd_pr/diode.sym} 1680 600 0 0 {name=DWU5 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 570 0 0 {name=l1081 lab=N5}
+C {devices/lab_pin.sym} 1680 630 0 0 {name=l1082 lab=VSS}
+C {sky130_fd_pr/diode.sym} 1740 600 0 0 {name=DWL5 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 570 0 0 {name=l1083 lab=MID5}
+C {devices/lab_pin.sym} 1740 630 0 0 {name=l1084 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C6U1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 270 0 0 {name=l1085 lab=N6}
+C {devices/lab_pin.sym} 1800 330 0 0 {name=l1086 lab=MID6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 300 0 0 {name=C6U2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 270 0 0 {name=l1087 lab=N6}
+C {devices/lab_pin.sym} 1860 330 0 0 {name=l1088 lab=MID6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 450 0 0 {name=C6L1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 420 0 0 {name=l1089 lab=MID6}
+C {devices/lab_pin.sym} 1800 480 0 0 {name=l1090 lab=PHB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 450 0 0 {name=C6L2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 420 0 0 {name=l1091 lab=MID6}
+C {devices/lab_pin.sym} 1860 480 0 0 {name=l1092 lab=PHB}
+C {devices/capa.sym} 1920 300 0 0 {name=CB6U value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 1920 270 0 0 {name=l1093 lab=MID6}
+C {devices/lab_pin.sym} 1920 330 0 0 {name=l1094 lab=VSS}
+C {devices/capa.sym} 1920 450 0 0 {name=CB6L value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 1920 420 0 0 {name=l1095 lab=PHB}
+C {devices/lab_pin.sym} 1920 480 0 0 {name=l1096 lab=VSS}
+C {sky130_fd_pr/diode.sym} 1980 400 0 0 {name=DU6 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 370 0 0 {name=l1097 lab=N6}
+C {devices/lab_pin.sym} 1980 430 0 0 {name=l1098 lab=MID6}
+C {sky130_fd_pr/diode.sym} 2040 400 0 0 {name=DL6 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 370 0 0 {name=l1099 lab=MID6}
+C {devices/lab_pin.sym} 2040 430 0 0 {name=l1100 lab=PHB}
+C {sky130_fd_pr/diode.sym} 1980 600 0 0 {name=DWU6 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 570 0 0 {name=l1101 lab=N6}
+C {devices/lab_pin.sym} 1980 630 0 0 {name=l1102 lab=VSS}
+C {sky130_fd_pr/diode.sym} 2040 600 0 0 {name=DWL6 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 570 0 0 {name=l1103 lab=MID6}
+C {devices/lab_pin.sym} 2040 630 0 0 {name=l1104 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=C7U1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 270 0 0 {name=l1105 lab=N7}
+C {devices/lab_pin.sym} 2100 330 0 0 {name=l1106 lab=MID7}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 300 0 0 {name=C7U2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2160 270 0 0 {name=l1107 lab=N7}
+C {devices/lab_pin.sym} 2160 330 0 0 {name=l1108 lab=MID7}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 450 0 0 {name=C7L1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 420 0 0 {name=l1109 lab=MID7}
+C {devices/lab_pin.sym} 2100 480 0 0 {name=l1110 lab=PHA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 450 0 0 {name=C7L2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2160 420 0 0 {name=l1111 lab=MID7}
+C {devices/lab_pin.sym} 2160 480 0 0 {name=l1112 lab=PHA}
+C {devices/capa.sym} 2220 300 0 0 {name=CB7U value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 2220 270 0 0 {name=l1113 lab=MID7}
+C {devices/lab_pin.sym} 2220 330 0 0 {name=l1114 lab=VSS}
+C {devices/capa.sym} 2220 450 0 0 {name=CB7L value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 2220 420 0 0 {name=l1115 lab=PHA}
+C {devices/lab_pin.sym} 2220 480 0 0 {name=l1116 lab=VSS}
+C {sky130_fd_pr/diode.sym} 2280 400 0 0 {name=DU7 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 370 0 0 {name=l1117 lab=N7}
+C {devices/lab_pin.sym} 2280 430 0 0 {name=l1118 lab=MID7}
+C {sky130_fd_pr/diode.sym} 2340 400 0 0 {name=DL7 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 370 0 0 {name=l1119 lab=MID7}
+C {devices/lab_pin.sym} 2340 430 0 0 {name=l1120 lab=PHA}
+C {sky130_fd_pr/diode.sym} 2280 600 0 0 {name=DWU7 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 570 0 0 {name=l1121 lab=N7}
+C {devices/lab_pin.sym} 2280 630 0 0 {name=l1122 lab=VSS}
+C {sky130_fd_pr/diode.sym} 2340 600 0 0 {name=DWL7 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 570 0 0 {name=l1123 lab=MID7}
+C {devices/lab_pin.sym} 2340 630 0 0 {name=l1124 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=C8U1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 270 0 0 {name=l1125 lab=N8}
+C {devices/lab_pin.sym} 2400 330 0 0 {name=l1126 lab=MID8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 300 0 0 {name=C8U2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 270 0 0 {name=l1127 lab=N8}
+C {devices/lab_pin.sym} 2460 330 0 0 {name=l1128 lab=MID8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 450 0 0 {name=C8L1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 420 0 0 {name=l1129 lab=MID8}
+C {devices/lab_pin.sym} 2400 480 0 0 {name=l1130 lab=PHB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 450 0 0 {name=C8L2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 420 0 0 {name=l1131 lab=MID8}
+C {devices/lab_pin.sym} 2460 480 0 0 {name=l1132 lab=PHB}
+C {devices/capa.sym} 2520 300 0 0 {name=CB8U value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 2520 270 0 0 {name=l1133 lab=MID8}
+C {devices/lab_pin.sym} 2520 330 0 0 {name=l1134 lab=VSS}
+C {devices/capa.sym} 2520 450 0 0 {name=CB8L value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 2520 420 0 0 {name=l1135 lab=PHB}
+C {devices/lab_pin.sym} 2520 480 0 0 {name=l1136 lab=VSS}
+C {sky130_fd_pr/diode.sym} 2580 400 0 0 {name=DU8 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 370 0 0 {name=l1137 lab=N8}
+C {devices/lab_pin.sym} 2580 430 0 0 {name=l1138 lab=MID8}
+C {sky130_fd_pr/diode.sym} 2640 400 0 0 {name=DL8 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2640 370 0 0 {name=l1139 lab=MID8}
+C {devices/lab_pin.sym} 2640 430 0 0 {name=l1140 lab=PHB}
+C {sky130_fd_pr/diode.sym} 2580 600 0 0 {name=DWU8 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 570 0 0 {name=l1141 lab=N8}
+C {devices/lab_pin.sym} 2580 630 0 0 {name=l1142 lab=VSS}
+C {sky130_fd_pr/diode.sym} 2640 600 0 0 {name=DWL8 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 2640 570 0 0 {name=l1143 lab=MID8}
+C {devices/lab_pin.sym} 2640 630 0 0 {name=l1144 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 300 0 0 {name=C9U1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 270 0 0 {name=l1145 lab=N9}
+C {devices/lab_pin.sym} 2700 330 0 0 {name=l1146 lab=MID9}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 300 0 0 {name=C9U2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 270 0 0 {name=l1147 lab=N9}
+C {devices/lab_pin.sym} 2760 330 0 0 {name=l1148 lab=MID9}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 450 0 0 {name=C9L1 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 420 0 0 {name=l1149 lab=MID9}
+C {devices/lab_pin.sym} 2700 480 0 0 {name=l1150 lab=PHA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 450 0 0 {name=C9L2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 420 0 0 {name=l1151 lab=MID9}
+C {devices/lab_pin.sym} 2760 480 0 0 {name=l1152 lab=PHA}
+C {devices/capa.sym} 2820 300 0 0 {name=CB9U value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 2820 270 0 0 {name=l1153 lab=MID9}
+C {devices/lab_pin.sym} 2820 330 0 0 {name=l1154 lab=VSS}
+C {devices/capa.sym} 2820 450 0 0 {name=CB9L value=84f m=1 device="MIM bottom plate"}
+C {devices/lab_pin.sym} 2820 420 0 0 {name=l1155 lab=PHA}
+C {devices/lab_pin.sym} 2820 480 0 0 {name=l1156 lab=VSS}
+C {sky130_fd_pr/diode.sym} 2880 400 0 0 {name=DU9 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2880 370 0 0 {name=l1157 lab=N9}
+C {devices/lab_pin.sym} 2880 430 0 0 {name=l1158 lab=MID9}
+C {sky130_fd_pr/diode.sym} 2940 400 0 0 {name=DL9 model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2940 370 0 0 {name=l1159 lab=MID9}
+C {devices/lab_pin.sym} 2940 430 0 0 {name=l1160 lab=PHA}
+C {sky130_fd_pr/diode.sym} 2880 600 0 0 {name=DWU9 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 2880 570 0 0 {name=l1161 lab=N9}
+C {devices/lab_pin.sym} 2880 630 0 0 {name=l1162 lab=VSS}
+C {sky130_fd_pr/diode.sym} 2940 600 0 0 {name=DWL9 model=model__parasitic__diode_pd2nw area=9 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 2940 570 0 0 {name=l1163 lab=MID9}
+C {devices/lab_pin.sym} 2940 630 0 0 {name=l1164 lab=VSS}
+T {middle nodes of the series pairs are held between the plates by two matched reverse-biased junctions} 1800 680 0 0 0.2 0.2 {}
