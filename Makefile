@@ -7,7 +7,7 @@ PYTHON ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/hoylift_sequencer.vvp
 
-.PHONY: all build sim mc stress test deps unit signoff clean core layouts
+.PHONY: all build sim mc stress test deps unit signoff clean core layouts pictures
 
 all: build
 
@@ -31,6 +31,12 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || (echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1)
 
 layouts: $(LAYOUTS)
+
+# pictures of the drawn cells in doc/, generated from the layouts
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+pictures: $(LAYOUTS)
+	$(PYTHON_KLAYOUT) layout/picture.py build/layout/phase_driver.gds doc/phase_driver.png 600
+	$(PYTHON_KLAYOUT) layout/picture.py build/layout/pump_branch.gds doc/pump_branch.png 1400
 
 # the drawn cells' configurations need their layouts
 signoff: $(LAYOUTS)
@@ -63,8 +69,8 @@ signoff: build
 test: deps build unit signoff
 
 # core: both drawn leaf cells, their DRC, LVS and extracted bench runs, then the whole IP.
-# CORE_SIM is the whole-IP run; it takes the extracted core once signoff/hoylift.toml gives the
-# core's cells their layout keys, and simulates their schematics until then. CORE_SIM= skips it.
+# CORE_SIM is the whole-IP run with the core extracted (the layout keys in signoff/hoylift.toml).
+# CORE_SIM= skips it.
 CORE_CELLS := phase_driver pump_branch
 CORE_SIM ?= signoff sim $(CONFIG) top --corner $(CORNER) --samples 0 -j 1
 

@@ -1,4 +1,5 @@
 clock_comparator: skip-loop clock driver, phase drivers and comparator into both pump branches
+.include ../spice/pump_loads.spice
 
 .param tmax=0.5n
 
@@ -37,140 +38,9 @@ xcmp vfb vref sample arm dec vhv_ok vdd_cmp 0 comparator
 
 * both pump branches into VHV, held near 7.5 V by a large capacitor and a 1 kohm source
 xpump_a ph1 ph2 vdd_pump vhv 0 pa_w1 pa_w2 pa_w3 pa_w4 pa_w5 pa_w6 pa_w7 pa_w8 pa_w9 pa_w10 pa_n1 pa_n2 pa_n3 pa_n4 pa_n5 pa_n6 pa_n7 pa_n8 pa_n9 pa_mid2 pa_mid3 pa_mid4 pa_mid5 pa_mid6 pa_mid7 pa_mid8 pa_mid9 pump_branch
+xpump_a_loads ph1 ph2 vdd_pump vhv 0 pa_w1 pa_w2 pa_w3 pa_w4 pa_w5 pa_w6 pa_w7 pa_w8 pa_w9 pa_w10 pa_n1 pa_n2 pa_n3 pa_n4 pa_n5 pa_n6 pa_n7 pa_n8 pa_n9 pa_mid2 pa_mid3 pa_mid4 pa_mid5 pa_mid6 pa_mid7 pa_mid8 pa_mid9 pump_branch_loads
 xpump_b ph2 ph1 vdd_pump vhv 0 pb_w1 pb_w2 pb_w3 pb_w4 pb_w5 pb_w6 pb_w7 pb_w8 pb_w9 pb_w10 pb_n1 pb_n2 pb_n3 pb_n4 pb_n5 pb_n6 pb_n7 pb_n8 pb_n9 pb_mid2 pb_mid3 pb_mid4 pb_mid5 pb_mid6 pb_mid7 pb_mid8 pb_mid9 pump_branch
-* each branch's well diodes, bottom plates and wire estimates, one level up as in spice/hoylift.spice
-xpadw1 0 pa_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpadw2 0 pa_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpadw3 0 pa_w3 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpadw4 0 pa_w4 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpadw5 0 pa_w5 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpadw6 0 pa_w6 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpadw7 0 pa_w7 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpadw8 0 pa_w8 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpadw9 0 pa_w9 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpadw10 0 pa_w10 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpadu2 0 pa_n2 sky130_fd_pr__model__parasitic__diode_pd2nw area=14.8 perim=15.82
-xpadl2 0 pa_mid2 sky130_fd_pr__model__parasitic__diode_pd2nw area=14.8 perim=15.82
-xpadu3 0 pa_n3 sky130_fd_pr__model__parasitic__diode_pd2nw area=33.04 perim=27.82
-xpadl3 0 pa_mid3 sky130_fd_pr__model__parasitic__diode_pd2nw area=33.04 perim=27.82
-xpadu4 0 pa_n4 sky130_fd_pr__model__parasitic__diode_pd2nw area=16.45 perim=16.9
-xpadl4 0 pa_mid4 sky130_fd_pr__model__parasitic__diode_pd2nw area=16.45 perim=16.9
-xpadu5 0 pa_n5 sky130_fd_pr__model__parasitic__diode_pd2nw area=18.73 perim=18.4
-xpadl5 0 pa_mid5 sky130_fd_pr__model__parasitic__diode_pd2nw area=18.73 perim=18.4
-xpadu6 0 pa_n6 sky130_fd_pr__model__parasitic__diode_pd2nw area=27.85 perim=24.4
-xpadl6 0 pa_mid6 sky130_fd_pr__model__parasitic__diode_pd2nw area=27.85 perim=24.4
-xpadu7 0 pa_n7 sky130_fd_pr__model__parasitic__diode_pd2nw area=46.09 perim=36.4
-xpadl7 0 pa_mid7 sky130_fd_pr__model__parasitic__diode_pd2nw area=46.09 perim=36.4
-xpadu8 0 pa_n8 sky130_fd_pr__model__parasitic__diode_pd2nw area=19.61 perim=18.98
-xpadl8 0 pa_mid8 sky130_fd_pr__model__parasitic__diode_pd2nw area=19.61 perim=18.98
-xpadu9 0 pa_n9 sky130_fd_pr__model__parasitic__diode_pd2nw area=22.65 perim=20.98
-xpadl9 0 pa_mid9 sky130_fd_pr__model__parasitic__diode_pd2nw area=22.65 perim=20.98
-cpab1 ph1 0 42f
-cpabu2 pa_mid2 0 84f
-cpabl2 ph2 0 84f
-cpabu3 pa_mid3 0 84f
-cpabl3 ph1 0 84f
-cpabu4 pa_mid4 0 84f
-cpabl4 ph2 0 84f
-cpabu5 pa_mid5 0 84f
-cpabl5 ph1 0 84f
-cpabu6 pa_mid6 0 84f
-cpabl6 ph2 0 84f
-cpabu7 pa_mid7 0 84f
-cpabl7 ph1 0 84f
-cpabu8 pa_mid8 0 84f
-cpabl8 ph2 0 84f
-cpabu9 pa_mid9 0 84f
-cpabl9 ph1 0 84f
-cpaww1 pa_w1 0 1f
-cpaww2 pa_w2 0 1f
-cpaww3 pa_w3 0 1f
-cpaww4 pa_w4 0 1f
-cpaww5 pa_w5 0 1f
-cpaww6 pa_w6 0 1f
-cpaww7 pa_w7 0 1f
-cpaww8 pa_w8 0 1f
-cpaww9 pa_w9 0 1f
-cpaww10 pa_w10 0 1f
-cpawn1 pa_n1 0 4f
-cpawn2 pa_n2 0 4f
-cpawn3 pa_n3 0 4f
-cpawn4 pa_n4 0 4f
-cpawn5 pa_n5 0 4f
-cpawn6 pa_n6 0 4f
-cpawn7 pa_n7 0 4f
-cpawn8 pa_n8 0 4f
-cpawn9 pa_n9 0 4f
-cpawa ph1 0 25f
-cpawb ph2 0 25f
-cpawi vdd_pump 0 5f
-cpawo vhv 0 8f
-xpbdw1 0 pb_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpbdw2 0 pb_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpbdw3 0 pb_w3 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpbdw4 0 pb_w4 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpbdw5 0 pb_w5 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpbdw6 0 pb_w6 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpbdw7 0 pb_w7 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpbdw8 0 pb_w8 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpbdw9 0 pb_w9 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpbdw10 0 pb_w10 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xpbdu2 0 pb_n2 sky130_fd_pr__model__parasitic__diode_pd2nw area=14.8 perim=15.82
-xpbdl2 0 pb_mid2 sky130_fd_pr__model__parasitic__diode_pd2nw area=14.8 perim=15.82
-xpbdu3 0 pb_n3 sky130_fd_pr__model__parasitic__diode_pd2nw area=33.04 perim=27.82
-xpbdl3 0 pb_mid3 sky130_fd_pr__model__parasitic__diode_pd2nw area=33.04 perim=27.82
-xpbdu4 0 pb_n4 sky130_fd_pr__model__parasitic__diode_pd2nw area=16.45 perim=16.9
-xpbdl4 0 pb_mid4 sky130_fd_pr__model__parasitic__diode_pd2nw area=16.45 perim=16.9
-xpbdu5 0 pb_n5 sky130_fd_pr__model__parasitic__diode_pd2nw area=18.73 perim=18.4
-xpbdl5 0 pb_mid5 sky130_fd_pr__model__parasitic__diode_pd2nw area=18.73 perim=18.4
-xpbdu6 0 pb_n6 sky130_fd_pr__model__parasitic__diode_pd2nw area=27.85 perim=24.4
-xpbdl6 0 pb_mid6 sky130_fd_pr__model__parasitic__diode_pd2nw area=27.85 perim=24.4
-xpbdu7 0 pb_n7 sky130_fd_pr__model__parasitic__diode_pd2nw area=46.09 perim=36.4
-xpbdl7 0 pb_mid7 sky130_fd_pr__model__parasitic__diode_pd2nw area=46.09 perim=36.4
-xpbdu8 0 pb_n8 sky130_fd_pr__model__parasitic__diode_pd2nw area=19.61 perim=18.98
-xpbdl8 0 pb_mid8 sky130_fd_pr__model__parasitic__diode_pd2nw area=19.61 perim=18.98
-xpbdu9 0 pb_n9 sky130_fd_pr__model__parasitic__diode_pd2nw area=22.65 perim=20.98
-xpbdl9 0 pb_mid9 sky130_fd_pr__model__parasitic__diode_pd2nw area=22.65 perim=20.98
-cpbb1 ph2 0 42f
-cpbbu2 pb_mid2 0 84f
-cpbbl2 ph1 0 84f
-cpbbu3 pb_mid3 0 84f
-cpbbl3 ph2 0 84f
-cpbbu4 pb_mid4 0 84f
-cpbbl4 ph1 0 84f
-cpbbu5 pb_mid5 0 84f
-cpbbl5 ph2 0 84f
-cpbbu6 pb_mid6 0 84f
-cpbbl6 ph1 0 84f
-cpbbu7 pb_mid7 0 84f
-cpbbl7 ph2 0 84f
-cpbbu8 pb_mid8 0 84f
-cpbbl8 ph1 0 84f
-cpbbu9 pb_mid9 0 84f
-cpbbl9 ph2 0 84f
-cpbww1 pb_w1 0 1f
-cpbww2 pb_w2 0 1f
-cpbww3 pb_w3 0 1f
-cpbww4 pb_w4 0 1f
-cpbww5 pb_w5 0 1f
-cpbww6 pb_w6 0 1f
-cpbww7 pb_w7 0 1f
-cpbww8 pb_w8 0 1f
-cpbww9 pb_w9 0 1f
-cpbww10 pb_w10 0 1f
-cpbwn1 pb_n1 0 4f
-cpbwn2 pb_n2 0 4f
-cpbwn3 pb_n3 0 4f
-cpbwn4 pb_n4 0 4f
-cpbwn5 pb_n5 0 4f
-cpbwn6 pb_n6 0 4f
-cpbwn7 pb_n7 0 4f
-cpbwn8 pb_n8 0 4f
-cpbwn9 pb_n9 0 4f
-cpbwa ph2 0 25f
-cpbwb ph1 0 25f
-cpbwi vdd_pump 0 5f
-cpbwo vhv 0 8f
+xpump_b_loads ph2 ph1 vdd_pump vhv 0 pb_w1 pb_w2 pb_w3 pb_w4 pb_w5 pb_w6 pb_w7 pb_w8 pb_w9 pb_w10 pb_n1 pb_n2 pb_n3 pb_n4 pb_n5 pb_n6 pb_n7 pb_n8 pb_n9 pb_mid2 pb_mid3 pb_mid4 pb_mid5 pb_mid6 pb_mid7 pb_mid8 pb_mid9 pump_branch_loads
 vhv_src vhv_s 0 7.5
 rhv vhv_s vhv 1k
 chold vhv 0 1n

@@ -300,6 +300,23 @@ def analyse(netlists, deck, raw):
     return devices, judge(devices, Waves(*read_raw(raw)))
 
 
+def inline_includes(path):
+    """The text of a netlist with each of its .include lines replaced by the file it names."""
+    lines = []
+    for line in Path(path).read_text().split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            if len(words) != 2:
+                raise StressError(f"{path}: cannot read the include line {line!r}")
+            included = Path(path).parent / words[1].strip('"')
+            if not included.is_file():
+                raise StressError(f"{path}: the included file {included} is missing")
+            lines.append(inline_includes(included))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def deck_lines(text):
     """The stimulus deck less its title, includes and .end; its control block stays."""
     return [line for line in text.split("\n")[1:] if not line.split() or line.split()[0].lower() not in (".include", ".end")]
@@ -326,7 +343,7 @@ def run_bench():
     link = folder / "sequencer.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(model)
-    top_text = top.read_text().replace('"$ROOT/build/rtl/hoylift_sequencer.vvp"', '"./sequencer.vvp"')
+    top_text = inline_includes(top).replace('"$ROOT/build/rtl/hoylift_sequencer.vvp"', '"./sequencer.vvp"')
     if "./sequencer.vvp" not in top_text:
         raise StressError(f"{top} no longer names the sequencer as expected")
     (folder / "hoylift.spice").write_text(top_text)

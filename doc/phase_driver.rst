@@ -77,8 +77,8 @@ pfet_g5v0d10v5 and nfet_g5v0d10v5 generators (magic::gencell) and wires them. `m
 and writes build/layout/phase_driver.gds, one flat cell of 16.11 by 54.89 um (884.28 um2, the
 figure phase_driver.area_um2 of signoff). Both phase drivers, xph1 and xph2, are instances of this
 cell. Every device size (W, L and fingers) is a named parameter at the top of the script, so a
-change of size is one edit there and one in the schematic. The picture is made by
-layout/picture.py (`$PYTHON_EXE layout/picture.py build/layout/phase_driver.gds doc/phase_driver.png`).
+change of size is one edit there and one in the schematic. The picture is generated
+by `make pictures` (layout/picture.py).
 
 The PMOS devices sit above a 2 um channel and the NMOS devices below it, with the pre-driver in the
 left column and the final stage in the right one. Each device has the generator's guard ring: an

@@ -257,3 +257,18 @@ def test_stimulus_keeps_its_control_block():
     words = [line.split()[0].lower() for line in lines if line.split()]
     assert ".control" in words and ".endc" in words and ".end" not in words and ".include" not in words
     assert any(line.strip() == "write stress.raw" for line in lines)
+
+
+def test_includes_are_inlined(tmp_path):
+    (tmp_path / "loads.spice").write_text(".subckt loads a b\nc1 a b 1f\n.ends loads")
+    (tmp_path / "top.spice").write_text("* top\n.include loads.spice\nx1 n1 0 loads")
+    text = stress.inline_includes(tmp_path / "top.spice")
+    assert ".subckt loads a b" in text and ".include" not in text
+    subckts, instances = stress.read_netlist([text])
+    assert "loads" in subckts
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "top.spice").write_text("* top\n.include gone.spice\n")
+    with pytest.raises(stress.StressError):
+        stress.inline_includes(tmp_path / "top.spice")
