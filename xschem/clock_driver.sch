@@ -254,11 +254,11 @@ C {devices/lab_pin.sym} 1580 800 0 0 {name=l179 lab=sel_b}
 C {devices/lab_pin.sym} 1620 800 0 0 {name=l180 lab=VDDIO}
 C {devices/lab_pin.sym} 1620 770 0 0 {name=l181 lab=VDDIO}
 C {devices/lab_pin.sym} 1620 830 0 0 {name=l182 lab=sel}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1000 0 0 {name=M42 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1000 0 0 {name=M42 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=l183 lab=sel_b}
 C {devices/lab_pin.sym} 1620 1000 0 0 {name=l184 lab=VSS}
 C {devices/lab_pin.sym} 1620 970 0 0 {name=l185 lab=sel}
-C {devices/lab_pin.sym} 1620 1030 0 0 {name=l186 lab=VSS}
+C {devices/lab_pin.sym} 1620 1030 0 0 {name=l186 lab=sel_n}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1200 0 0 {name=M43 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l187 lab=w}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l188 lab=VSS}
@@ -394,3 +394,15 @@ C {devices/lab_pin.sym} 2400 2030 0 0 {name=l286 lab=VSS}
 C {devices/capa.sym} 2400 2200 0 0 {name=C16 value=20f m=1 device="wire load"}
 C {devices/lab_pin.sym} 2400 2170 0 0 {name=l287 lab=P2}
 C {devices/lab_pin.sym} 2400 2230 0 0 {name=l288 lab=VSS}
+T {EN low forces sel high, so P1 comes first also without a clock} 1660 2140 0 0 0.2 0.2 {}
+T {series pair twice as wide as the old single NMOS keeps the fall of sel} 1660 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2200 0 0 {name=M65 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 2200 0 0 {name=l289 lab=EN}
+C {devices/lab_pin.sym} 1620 2200 0 0 {name=l290 lab=VSS}
+C {devices/lab_pin.sym} 1620 2170 0 0 {name=l291 lab=sel_n}
+C {devices/lab_pin.sym} 1620 2230 0 0 {name=l292 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2400 0 0 {name=M66 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 2400 0 0 {name=l293 lab=EN}
+C {devices/lab_pin.sym} 1620 2400 0 0 {name=l294 lab=VDDIO}
+C {devices/lab_pin.sym} 1620 2370 0 0 {name=l295 lab=VDDIO}
+C {devices/lab_pin.sym} 1620 2430 0 0 {name=l296 lab=sel}
