@@ -2,6 +2,9 @@ clock_comparator: skip-loop clock driver, phase drivers and comparator into both
 
 .param tmax=0.5n
 
+* delay scales of the clock driver, 1 as designed
+.param window_scale=1 sample_scale=1
+
 * supplies, one per block so that each current is seen apart
 vsupply vsupply 0 {vdd}
 vidrv vsupply drv_sense 0
@@ -24,13 +27,18 @@ rarm arm_src arm 50
 * reference through 5 kohm, divider tap through 2 kohm with its 10 pF
 vref ref_src 0 {vref}
 rref ref_src vref 5k
-vfb fb_src 0 pwl(0 1.25 400n 1.25 700n 1.15 900n 1.15 1200n 1.25 1600n 1.25 1900n 1.15
-+ 1930n 1.15 1931n 1.25 1960n 1.25 1961n 1.15 2000n 1.15 2001n 1.25 2040n 1.25 2041n 1.15
-+ 2060n 1.15 2061n 1.25 2200n 1.25)
+
+* No sample may fall within a few millivolts of VREF, or the decision follows the time step
+* rather than the input. Each ramp (0.8 mV/ns) puts the tap's crossing, 20 ns behind the source,
+* 2 ns before a raw edge, which is at least 10 ns from any sample at every corner and delay scale,
+* and each step comes 16 ns after a raw edge, after the latest sample.
+vfb fb_src 0 pwl(0 1.25 501n 1.25 626n 1.15 976n 1.15 1101n 1.25 1676n 1.25 1801n 1.15
++ 1926n 1.15 1927n 1.25 1951n 1.25 1952n 1.15 2001n 1.15 2002n 1.25 2051n 1.25 2052n 1.15
++ 2076n 1.15 2077n 1.25 2200n 1.25)
 rfb fb_src vfb 2k
 cfb vfb 0 10p
 
-xdrv clk en dec p1 p2 sample vdd_drv 0 clock_driver
+xdrv clk en dec p1 p2 sample vdd_drv 0 clock_driver window_scale={window_scale} sample_scale={sample_scale}
 xph1 p1 ph1 vdd_ph 0 phase_driver
 xph2 p2 ph2 vdd_ph 0 phase_driver
 xcmp vfb vref sample arm dec vhv_ok vdd_cmp 0 comparator
@@ -59,7 +67,7 @@ set num_threads=1
 option trtol=2
 
 save v(fb_src) v(ref_src) v(ph1) v(ph2) v(sample) v(dec) v(vhv_ok) v(vfb) v(vref) v(arm) v(en) v(vsupply)
-save v(clk) v(p1) v(p2) v(vhv) v(xdrv.w) v(xdrv.sel) v(xdrv.fire_b) v(xdrv.last) v(xcmp.out_fb) v(xcmp.out_ref) v(xcmp.gate_fb) v(xcmp.gate_ref) vidrv#branch viph#branch vicmp#branch
+save v(clk) v(p1) v(p2) v(vhv) v(xdrv.w) v(xdrv.wb) v(xdrv.sel) v(xdrv.sel_b) v(xdrv.fire_b) v(xdrv.last) v(xdrv.last_b) v(xcmp.out_fb) v(xcmp.out_ref) v(xcmp.gate_fb) v(xcmp.gate_ref) vidrv#branch viph#branch vicmp#branch
 run
 
 let vd = v(vsupply)[0]
@@ -346,9 +354,78 @@ end
 echo "step_low_decisions = $&nlow"
 echo "step_pulses_ok = $&sok"
 
-* ready flag
+* select latch: sel and sel_b settle before the window closes (setup), and last and last_b move
+* only after wb has closed the latch (hold)
+let setup = 1
+let hold = 1
+let nsel = 0
+let live = tm gt 120n
+let sl = v(xdrv.sel) gt mid
+let slb = v(xdrv.sel_b) gt mid
+let la = v(xdrv.last) gt mid
+let lab = v(xdrv.last_b) gt mid
+let c_sel = floor(mean(abs(sl[1,n-1] - sl[0,n-2]) * live)*(n-1) + 0.5)
+let c_selb = floor(mean(abs(slb[1,n-1] - slb[0,n-2]) * live)*(n-1) + 0.5)
+let c_last = floor(mean(abs(la[1,n-1] - la[0,n-2]) * live)*(n-1) + 0.5)
+let c_lastb = floor(mean(abs(lab[1,n-1] - lab[0,n-2]) * live)*(n-1) + 0.5)
+let k = 1
+while k <= c_sel
+  meas tran ts when v(xdrv.sel)=$&mid cross=$&k td=120n
+  if ts < 2095n
+    meas tran twn when v(xdrv.w)=$&mid rise=1 td=$&ts
+    if (twn - ts) < setup
+      let setup = twn - ts
+    end
+    let nsel = nsel + 1
+  end
+  let k = k + 1
+end
+let k = 1
+while k <= c_selb
+  meas tran ts when v(xdrv.sel_b)=$&mid cross=$&k td=120n
+  if ts < 2095n
+    meas tran twn when v(xdrv.w)=$&mid rise=1 td=$&ts
+    if (twn - ts) < setup
+      let setup = twn - ts
+    end
+  end
+  let k = k + 1
+end
+let k = 1
+while k <= c_last
+  meas tran tl when v(xdrv.last)=$&mid cross=$&k td=120n
+  if tl < 2095n
+    let tback = tl - 25n
+    meas tran twb when v(xdrv.wb)=$&mid fall=1 td=$&tback
+    if (tl - twb) < hold
+      let hold = tl - twb
+    end
+  end
+  let k = k + 1
+end
+let k = 1
+while k <= c_lastb
+  meas tran tl when v(xdrv.last_b)=$&mid cross=$&k td=120n
+  if tl < 2095n
+    let tback = tl - 25n
+    meas tran twb when v(xdrv.wb)=$&mid fall=1 td=$&tback
+    if (tl - twb) < hold
+      let hold = tl - twb
+    end
+  end
+  let k = k + 1
+end
+let setup = setup*1e9
+let hold = hold*1e9
+echo "select_changes = $&nsel"
+echo "select_setup_ns = $&setup"
+echo "select_hold_ns = $&hold"
+
+* ready flag, set in the same latch event as the first high decision, so it may lead DEC by
+* a few picoseconds
 let ok2 = 1
-meas tran vok_early max v(vhv_ok) from=0 to=$&thigh
+let tearly = thigh - 1n
+meas tran vok_early max v(vhv_ok) from=0 to=$&tearly
 if vok_early > mid
   let ok2 = 0
 end
@@ -362,7 +439,7 @@ else
   meas tran tokr when v(vhv_ok)=$&mid rise=1
   meas tran tokf when v(vhv_ok)=$&mid fall=1
   meas tran tarmf when v(arm)=$&mid fall=1 td=200n
-  if (tokr - thigh) > 25n | (tokr - thigh) < 0
+  if (tokr - thigh) > 25n | (tokr - thigh) < -1n
     let ok2 = 0
   end
   if (tokf - tarmf) > 10n | (tokf - tarmf) < 0
@@ -370,7 +447,8 @@ else
   end
 end
 meas tran thigh2 when v(dec)=$&mid rise=1 td=1900n
-meas tran vok_late max v(vhv_ok) from=1460n to=$&thigh2
+let tlate = thigh2 - 1n
+meas tran vok_late max v(vhv_ok) from=1460n to=$&tlate
 meas tran vok_end find v(vhv_ok) at=2090n
 if vok_late > mid | vok_end < mid
   let ok2 = 0
