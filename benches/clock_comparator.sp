@@ -29,12 +29,14 @@ vref ref_src 0 {vref}
 rref ref_src vref 5k
 
 * No sample may fall within a few millivolts of VREF, or the decision follows the time step
-* rather than the input. Each ramp (0.8 mV/ns) puts the tap's crossing, 20 ns behind the source,
-* 2 ns before a raw edge, which is at least 10 ns from any sample at every corner and delay scale,
-* and each step comes 16 ns after a raw edge, after the latest sample.
-vfb fb_src 0 pwl(0 1.25 501n 1.25 626n 1.15 976n 1.15 1101n 1.25 1676n 1.25 1801n 1.15
-+ 1926n 1.15 1927n 1.25 1951n 1.25 1952n 1.15 2001n 1.15 2002n 1.25 2051n 1.25 2052n 1.15
-+ 2076n 1.15 2077n 1.25 2200n 1.25)
+* rather than the input. The comparator's gates see the source 24 to 25.5 ns late (2 kohm and
+* 10 pF, then its input isolation). Each ramp (1.2 mV/ns) puts their crossing about 2 ns before a
+* raw edge, and each step comes 4.5 ns after a raw edge, so that the gates cross about 2.5 ns
+* before the next one. The single high and the single low decision get a larger step, since the
+* next step starts before their sample. overdrive_min_mv shows the margin that this leaves.
+vfb fb_src 0 pwl(0 1.25 517.1n 1.25 600.4n 1.15 992.1n 1.15 1075.4n 1.25 1692.1n 1.25 1775.4n 1.15
++ 1914.5n 1.15 1915.5n 1.3 1939.5n 1.3 1940.5n 1.15 1989.5n 1.15 1990.5n 1.25 2039.5n 1.25
++ 2040.5n 1.1 2064.5n 1.1 2065.5n 1.25 2200n 1.25)
 rfb fb_src vfb 2k
 cfb vfb 0 10p
 
@@ -67,7 +69,7 @@ set num_threads=1
 option trtol=2
 
 save v(fb_src) v(ref_src) v(ph1) v(ph2) v(sample) v(dec) v(vhv_ok) v(vfb) v(vref) v(arm) v(en) v(vsupply)
-save v(clk) v(p1) v(p2) v(vhv) v(xdrv.w) v(xdrv.wb) v(xdrv.sel) v(xdrv.sel_b) v(xdrv.fire_b) v(xdrv.last) v(xdrv.last_b) v(xcmp.out_fb) v(xcmp.out_ref) v(xcmp.gate_fb) v(xcmp.gate_ref) vidrv#branch viph#branch vicmp#branch
+save v(clk) v(p1) v(p2) v(vhv) v(xdrv.w) v(xdrv.wb) v(xdrv.late_b) v(xdrv.sample_rc) v(xdrv.sel) v(xdrv.sel_b) v(xdrv.fire_b) v(xdrv.last) v(xdrv.last_b) v(xcmp.out_fb) v(xcmp.out_ref) v(xcmp.gate_fb) v(xcmp.gate_ref) vidrv#branch viph#branch vicmp#branch
 run
 
 let vd = v(vsupply)[0]
@@ -295,11 +297,17 @@ let sa = v(sample) gt mid
 let es = sa[1,n-1] - sa[0,n-2]
 let ns = floor(mean((es gt 0.5) * (tm lt 2150n))*(n-1) + 0.5)
 let outs = v(xcmp.out_fb) + v(xcmp.out_ref)
+let gdiff = abs(v(xcmp.gate_fb) - v(xcmp.gate_ref))
+let odmin = 1
 let no = 0
 let tres = 0
 let k = 1
 while k <= ns
   meas tran tsmp when v(sample)=$&mid rise=$&k
+  meas tran od find gdiff at=$&tsmp
+  if od < odmin
+    let odmin = od
+  end
   meas tran tsmpf when v(sample)=$&mid fall=1 td=$&tsmp
   meas tran tout when outs=$&mid rise=1 td=$&tsmp
   if (tout - tsmp) > tres
@@ -312,6 +320,8 @@ while k <= ns
 end
 let tres = tres*1e9
 echo "samples = $&ns"
+let odmin = odmin*1e3
+echo "overdrive_min_mv = $&odmin"
 * sample delay from the raw edge, after a rising and after a falling clock edge
 meas tran tedge0 when v(clk)=$&mid rise=5
 meas tran tsmp0 when v(sample)=$&mid rise=1 td=$&tedge0
@@ -324,6 +334,15 @@ if (tsmp2 - tedge2)*1e9 > tsd
 end
 let tsw = (tsmp1 - tsmp0)*1e9
 echo "t_sample_ns = $&tsd"
+
+* delay nodes: CLK rising to late_b falling, and w rising to sample_rc falling, at VDDIO / 2
+meas tran tlate when v(xdrv.late_b)=$&mid fall=1 td=$&tedge0
+meas tran twin when v(xdrv.w)=$&mid rise=1 td=$&tedge0
+meas tran trc when v(xdrv.sample_rc)=$&mid fall=1 td=$&twin
+let dwin = (tlate - tedge0)*1e9
+let dsmp = (trc - twin)*1e9
+echo "window_delay_ns = $&dwin"
+echo "sample_delay_ns = $&dsmp"
 echo "sample_width_ns = $&tsw"
 echo "samples_resolved = $&no"
 echo "t_resolve_max_ns = $&tres"

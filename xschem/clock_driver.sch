@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l13 lab=CLK}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l15 lab=late_b}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l16 lab=VSS}
-T {window_scale scales the delay: the MIM is about half of the node, so its width moves 1.9 times as far} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C1 model=cap_mim_m3_1 W="'5 * (1.9 * window_scale - 0.9)'" L=5 MF=1 spiceprefix=X}
+T {window_scale scales the delay: the MIM is about half of the node, so its width moves 1.95 times as far} 60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C1 model=cap_mim_m3_1 W="'5 * (1.95 * window_scale - 0.95)'" L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l17 lab=late_b}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l18 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1000 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -124,8 +124,8 @@ C {devices/lab_pin.sym} 780 200 0 0 {name=l79 lab=w}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l81 lab=sample_rc}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l82 lab=VSS}
-T {sample_scale scales the delay: the MIM is about 70 % of the node, so its width moves 1.45 times as far} 860 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=C6 model=cap_mim_m3_1 W="'6 * (1.45 * sample_scale - 0.45)'" L=6 MF=1 spiceprefix=X}
+T {sample_scale scales the delay: the MIM is about 65 % of the node, so its width moves 1.55 times as far} 860 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=C6 model=cap_mim_m3_1 W="'6 * (1.55 * sample_scale - 0.55)'" L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l83 lab=sample_rc}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l84 lab=VSS}
 T {drives the comparator clock inverters and wiring} 860 540 0 0 0.2 0.2 {}
@@ -397,7 +397,7 @@ C {devices/capa.sym} 2400 2200 0 0 {name=C16 value=20f m=1 device="wire load"}
 C {devices/lab_pin.sym} 2400 2170 0 0 {name=l287 lab=P2}
 C {devices/lab_pin.sym} 2400 2230 0 0 {name=l288 lab=VSS}
 T {EN low forces sel high, so P1 comes first also without a clock} 1660 2140 0 0 0.2 0.2 {}
-T {series pair twice as wide as the old single NMOS keeps the fall of sel} 1660 2180 0 0 0.2 0.2 {}
+T {series pair at twice the width keeps the fall of sel} 1660 2180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2200 0 0 {name=M65 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 2200 0 0 {name=l289 lab=EN}
 C {devices/lab_pin.sym} 1620 2200 0 0 {name=l290 lab=VSS}
