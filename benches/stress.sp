@@ -51,7 +51,7 @@ rrestart_since restart_since 0 1e12
 brestart_since 0 restart_since i = ((v(ready_since) > 5.3 && v(vhv) > 7.6) || v(restart_since) > 1m) ? 1u : 0
 
 * the simulator settings of the top bench (doc/simulation.rst)
-.options abstol=1e-10 trtol=2 bypass=1 chgtol=3e-14 gmin=1e-10
+.options reltol=2e-3 abstol=1e-10 trtol=2 bypass=1 chgtol=3e-14 gmin=1e-10
 
 * the hard end leaves room for a 10 us start-up and a 10 us restart
 .tran 0.5n 31u 0 2n

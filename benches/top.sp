@@ -54,7 +54,7 @@ rprog prog_s prog 50
 * bypass, chgtol and gmin cut the cost of a run by about half; the figures agree with a run at the
 * default tolerances within their ripple (doc/simulation.rst). trtol stays tight, since a coarse
 * step flips the comparator's latch near its threshold.
-.options abstol=1e-10 trtol=2 bypass=1 chgtol=3e-14 gmin=1e-10
+.options reltol=2e-3 abstol=1e-10 trtol=2 bypass=1 chgtol=3e-14 gmin=1e-10
 
 * the run stops when the last window closes; the hard end leaves room for a 10 us start-up and a 3 us switch
 .param t_hard_end=19u

@@ -1,20 +1,5 @@
-# pump_branch: one branch of the nine-stage Dickson pump, placed from the kit's Magic device
-# generators and wired by hand. Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_branch.tcl
-# Writes build/layout/pump_branch.gds.
-#
-# Floor plan (x to the right, y up, in um):
-#   diode row   M1..M10 (pfet_g5v0d10v5 20/0.5), each in its own n-well with its n-tap ring (WELLk),
-#               wells at least 2 um apart (nwell.8, HV n-wells at different potentials);
-#               metal4 carries VIN, N1..N9 and VOUT from diode to diode above the capacitors
-#   capacitors  stage 1: one 26.31 um cap_mim_m3_1 unit (N1 over PHA); stages 2 to 9: an upper pair
-#               (two units in parallel, Nk over MIDk) and a lower pair (MIDk over the phase), side by
-#               side; every bottom plate (metal3) lies towards the phase line, the lower pair's on it
-#   stack row   the two bias stacks of each pair (diode-connected pfet_g5v0d10v5, 0.42 um wide), upper
-#               one in a well on Nk, lower one in a well on MIDk
-#   buses       PHA and PHB on metal2 along the bottom, reached from each lower pair by metal3
-#   VSS         a ring of substrate taps around the cell
-# Both branches of the pump use this one cell.
+# every pump diode and bias stack has a well of its own; wells at different voltages stay at least
+# 2 um apart (nwell.8), and every MIM bottom plate faces the phase line
 
 set outdir build/layout
 file mkdir $outdir
@@ -72,7 +57,7 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent ${x}um ${y}um
 }
 
-# ---------------------------------------------------------------- geometry
+# geometry
 set mimw 28.17          ;# bottom plate of one 26.31 um unit, 14.085 each side of its centre
 set pairh 27.91         ;# half height of a two-unit generated cell (metal4)
 set gap_ul 2.0          ;# between an upper and a lower pair
@@ -98,7 +83,7 @@ for {set k 3} {$k <= 10} {incr k} {
 }
 set xend [expr {$X(10) + 18.0}]
 
-# ---------------------------------------------------------------- pump diodes
+# pump diodes
 # M_k at X(k)+8: source (west column) on N(k-1), gate and drain (east column) on N(k)
 proc pump_diode {k xc} {
     global diode yd
@@ -133,7 +118,7 @@ for {set k 1} {$k <= 9} {incr k} {
 }
 rect m4 [expr {$X(10) + 10.0}] $m4lo [expr {$X(10) + 14.0}] $m4hi
 
-# ---------------------------------------------------------------- capacitors, stacks, phase lines
+# capacitors, stacks, phase lines
 # stage 1: one unit, top plate N1, bottom plate on PHA
 set xu [expr {$X(1) + 14.085}]
 set yc1 14.555
@@ -202,7 +187,7 @@ set xbus1 [expr {$x0 - 2.0}]
 rect m2 $xbus1 [lindex $ypha 0] [expr {$xend - 2.0}] [lindex $ypha 1]
 rect m2 $xbus1 [lindex $yphb 0] [expr {$xend - 2.0}] [lindex $yphb 1]
 
-# ---------------------------------------------------------------- VSS ring of substrate taps
+# VSS ring of substrate taps
 set rx1 [expr {$x0 - 3.5}]
 set rx2 $xend
 proc tapstrip {x1 y1 x2 y2} {
@@ -218,7 +203,7 @@ tapstrip $rx1 $ybot [expr {$rx1 + 0.6}] $ytop
 tapstrip [expr {$rx2 - 0.6}] $ybot $rx2 $ytop
 tapstrip $rx1 $ytap_lo $rx2 [expr {$ytap_lo + 0.6}]
 
-# ---------------------------------------------------------------- ports, in the schematic's order
+# ports, in the schematic's order
 set i 1
 portlabel PHA m2 $xbus1 [lindex $ypha 0] [expr {$xbus1 + 2.0}] [lindex $ypha 1] $i; incr i
 portlabel PHB m2 $xbus1 [lindex $yphb 0] [expr {$xbus1 + 2.0}] [lindex $yphb 1] $i; incr i
