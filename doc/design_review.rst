@@ -5,7 +5,7 @@ The plan was reviewed before design work, against the specification and the plan
 Each finding below came with a worked failing case, and each has a fix in the circuit, the logic or
 the benches, with the run that covers it and its status. A second reading of the plan raised cases
 C1 to C5, entered the same way. No limit of the specification was eased.
-Status is as of the runs named in the table and in doc/simulation.rst, all from the schematic.
+Status is as of the runs named in the tables and in doc/simulation.rst.
 
 Findings of the first review
 ----------------------------
@@ -29,7 +29,7 @@ Findings of the first review
        1.4 pF per stage was chosen, below the plan's window, to favour the fast-corner ripple
        (see doc/pump_branch.rst).
      - pump_branch at ss_2v7_m40 and ff_3v6_125; top t_startup_us and t_switch_us
-     - met: top at ss_2v7_m40 starts in 4.09 us and closes the switch in 1.04 us; 26 of 30 mismatch samples regulate (7.928 to 8.001 V), four stop or crawl in the simulator (open)
+     - met: top at ss_2v7_m40 (core extracted) starts in 4.04 us and closes the switch in 0.96 us; 27 of 30 mismatch samples regulate (7.934 to 8.030 V), three stop or crawl in the simulator (open)
    * - R2
      - A decision landing mid-pulse, a SAMPLE taken from gated phases, or a repeated phase after a
        skip breaks the skip loop.
@@ -96,16 +96,16 @@ Findings of the first review
    * - R11
      - The middle node of a series MIM pair has no DC path.
      - minor
-     - The two plates' junctions to their wells give the path; each MIM's voltage is printed.
-     - stress mim_v_max; pump_branch mim_v_max
-     - 4.10 to 4.83 V at three corners (pump stage 4 at ff_3v6_125), within 5.0 V
+     - Diode-connected PMOS stacks from each plate to the middle node (D9); each MIM's voltage is
+       printed.
+     - stress mim_v_max; pump_dc mim_dc_max at 125 C
+     - fixed: stress at most 4.21 V, hot DC at most 3.38 V, at three corners
    * - R12
      - CPU time of the whole-IP runs unmeasured.
      - minor
      - Timed in the first cut.
      - timed top and stress runs
-     - over the budget: top 425 to 611 s and stress 596 to 942 s of a loaded core
-       (doc/simulation.rst)
+     - timed (doc/simulation.rst); see D1
 
 Cases of the second reading
 ---------------------------
@@ -148,4 +148,111 @@ Cases of the second reading
      - PROG entered the state machine without a synchroniser.
      - PROG passes a two-stage synchroniser, and t_switch_us is measured from the PROG pin.
      - RTL; top t_switch_us
+     - fixed
+
+Findings of the review of the first cut
+---------------------------------------
+
+A review of the first cut as built (netlists, waveforms and reruns of the top bench) raised D1 to
+D8, and a review of the revised plan D9 to D11. Figures are from the runs named here and in
+doc/simulation.rst, with the core (pump_branch and phase_driver) extracted from its layout unless a
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - D1
+     - CI does not fit a two-core machine: 430 CPU-minutes, most of it in runs that ended only at
+       their time limit.
+     - serious
+     - Windows that follow events, a bench discharge of VHV before the restart, no short poly
+       resistor, bypass and chgtol measured and taken, time limits of 8 minutes (top, stress)
+       instead of 18 and 25. KLU was measured in the first cut (20 % faster on 3.2 us) and was not
+       taken, since the figures were only checked without it.
+     - doc/simulation.rst run-time table; .ci/run prints wall and CPU time
+     - open: a top run at ss_2v7_m40 takes about 180 s against 150 s (signoff/pending cpu_budget)
+   * - D2
+     - Runs that do not end at ss_2v7_m40 (nominal, 13 of 30 samples, stress at 1.53 us).
+     - serious
+     - The stalls sat at phase edges early in the start-up, when the middle nodes of the series MIM
+       pairs were pulled below the phase line and below ground and their 1 um2 junction diodes and
+       well diodes went into forward bias. With those junctions removed (a diagnostic) the four
+       samples that still stalled (10, 14, 18, 19) ended; with bypass off, itl4 200, gmin 1e-9 or
+       Gear they did not. The middle nodes are now biased by diode-connected PMOS stacks (D9), with
+       which those four samples end. The stress run at ss_2v7_m40 then stalled at 1.056 us in the
+       same kind of event; reltol 2e-3 carries it (doc/simulation.rst).
+     - top and stress at three corners; the 30 samples
+     - see the mismatch row and signoff/pending step_collapse
+   * - D3
+     - The pump never starts in 7 of 30 samples; the start hangs on delays and on the step.
+     - serious
+     - Static clock driver (first cut); the select latch is now set by EN low, so every state of the
+       clock driver has a value at power-up and at EN; each delay has a scale parameter.
+     - clock_powerup (32 cases, powerup_fails 0 at three corners); clock_margin with each delay
+       10 % short and long (margin_fails 0 at three corners); clock_comparator at 0.2 ns and 0.5 ns
+       steps at ss_2v7_m40
+     - fixed; every sample starts (mismatch row)
+   * - D4
+     - A short res_xhigh_po read 590 kV at the last point of the stress run.
+     - serious
+     - No res_xhigh_po outside the divider; stress prints node_v_max and node_v_min and fails
+       outside -2 to 20 V.
+     - stress at three corners
+     - fixed: nodes stay within -0.95 and 9.69 V
+   * - D5
+     - Stage 4's single MIM reached 4.998 V.
+     - serious
+     - Stages 2 to 9 in series pairs (1.4 pF net per stage); project row mim_voltage (stress
+       mim_v_max, 5.0 V).
+     - stress mim_v_max; pump_branch bench
+     - fixed: at most 4.21 V at three corners through the restart (set by the divider's own MIM);
+       pump MIMs at most 3.77 V in the pump_branch bench
+   * - D6
+     - With a 5 ns largest step top ended with READY low.
+     - serious
+     - The cause was in the logic boundary: the co-simulated sequencer took two clock edges 10 ps
+       apart and lost the one-cycle clear of VHV_OK. ARM is now a handshake (first cut's fix).
+     - top at tt_3v3_27 with 2 ns and 5 ns largest steps
+     - fixed: both ok 1, vhv_mean 7.969 and 7.970 V, startup 2.208 us both (schematic core)
+   * - D7
+     - make sim ran the 30 samples too.
+     - minor
+     - make sim and make stress run the nominal only; make mc the samples.
+     - Makefile
+     - fixed
+   * - D8
+     - Ripple against start-up and restart: one event's charge over the load exceeds the 100 mV
+       stretch at ff_3v6_125.
+     - minor (goal)
+     - Not done. Metering the charge in regulation would need a pump that fires part of itself per
+       slot; the restart at ss_2v7_m40 (4.46 us) leaves room for it.
+     - top ripple_pp; stress t_restart_us
+     - open goal: ripple_pp 0.11 V at ff_3v6_125, 0.13 V at tt_3v3_27 (stretch row only)
+   * - D9
+     - Series MIM middle nodes drift hot on junction leakage until one MIM holds the whole stage.
+     - serious
+     - Each half of a pair has a stack of diode-connected 0.42 um pfet_g5v0d10v5 in weak inversion,
+       71 to 220 times the middle node's leakage at 125 C, 0.4 % of the branch current.
+     - project row mim_dc_hot (pump_dc mim_dc_max, 4.5 V at 125 C)
+     - fixed: 3.26 to 3.38 V at 125 C at three corners
+   * - D10
+     - LVS and the well diodes of the drawn pump exclude each other.
+     - serious
+     - Every well and every node that carries a well is a port of pump_branch; the n-well diodes
+       with the drawn area and perimeter sit one level up (spice/pump_loads.spice), in schematic
+       and extracted runs alike.
+     - signoff/pump_branch.toml (LVS match); every whole-IP bench
+     - fixed
+   * - D11
+     - Fixed windows in top fail slow designs that meet the specification.
+     - serious
+     - Windows follow READY and VOUT; the run ends when the last one closes.
+     - tests/test_top_bench.py (9 us start-up, 2.8 us switch)
      - fixed

@@ -120,8 +120,8 @@ run rather than a stress figure.
 Simulator settings
 ------------------
 
-Both whole-IP decks set `.options abstol=1e-10 trtol=2 bypass=1 chgtol=3e-14 gmin=1e-10` and a
-largest step of 2 ns. Each setting was measured on the whole IP at tt_3v3_27 before it was taken.
+Both whole-IP decks set `.options reltol=2e-3 abstol=1e-10 trtol=2 bypass=1 chgtol=3e-14 gmin=1e-10`
+and a largest step of 2 ns. Each setting was measured on the whole IP before it was taken.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,12 @@ largest step of 2 ns. Each setting was measured on the whole IP at tt_3v3_27 bef
    * - trtol=2
      - kept tight, since a coarse step flips the comparator's latch near its threshold
      -
+   * - reltol=2e-3
+     - with the default (1e-3) the stress run at ss_2v7_m40 stopped with "timestep too small" at
+       1.056 us, at a phase edge early in the start-up (Design failures)
+     - the stress run at ss_2v7_m40 ends with it; at tt_3v3_27 it moves vhv_mean from 7.974 to
+       8.030 V and ripple_pp from 0.093 to 0.131 V (top, core extracted), so the figures carry
+       that much uncertainty of the simulation
 
 A looser chgtol does not serve. With chgtol=1e-12 the first 2 us of top took 31 s, but the whole
 run regulated at 8.84 V with a peak of 9.69 V, since the divider's tap integrates the step
@@ -204,58 +210,55 @@ largest steps, within their ripple.
 Run time
 --------
 
-The CPU seconds below are ngspice's own "Total analysis time", measured with seven or eight other
-simulations running on the eight cores of the machine, so they stand above the time of a run on
-an idle core. The time points are accepted points, with the rejected ones after the plus.
+The CPU seconds below are ngspice's own "Total analysis time" of runs with the core (pump_branch
+and phase_driver) extracted and the settings above, made by
+`signoff sim signoff/hoylift.toml BENCH --corner tt_3v3_27,ss_2v7_m40,ff_3v6_125 --samples 0 -j 3`
+with top and stress running at the same time, six simulations on the eight cores of the machine.
+The time points are accepted points, with the rejected ones after the plus.
 
 .. list-table::
    :header-rows: 1
 
    * - run
      - corner
-     - simulated
      - time points
      - CPU (s)
    * - top
      - tt_3v3_27
-     - 6.0 us
-     - 32631 + 13574
-     - 428
+     - not kept
+     - 133
    * - top
      - ss_2v7_m40
-     - 8.4 us
-     - 45909 + 19225
-     - 611
+     - 32198 + 12732
+     - 184
    * - top
      - ff_3v6_125
-     - 5.1 us
-     - 27637 + 11956
-     - 516
+     - not kept
+     - 112
    * - stress
      - tt_3v3_27
-     - 10.9 us
-     - 83164 in all
-     - 767
+     - 42075 + 16694
+     - 197
    * - stress
      - ss_2v7_m40
-     - 15.2 us
-     - 115998 in all
-     - 862
+     - 57683 + 22948
+     - 291
    * - stress
      - ff_3v6_125
-     - 9.5 us
-     - 71327 in all
-     - 671
+     - 37530 + 15561
+     - 184
 
-These come from `signoff sim signoff/hoylift.toml top --corner C --samples 0 -j 1` and the same for
-stress, with the benches as committed. The mismatch samples at
-ss_2v7_m40 took 460 to 680 s each under the same load. The first cut took 500 s for 16 us of top
-at tt_3v3_27 and did not end at ss_2v7_m40; the same circuit with the windows that follow events
-took 839 s at tt_3v3_27.
+The 30 mismatch samples at ss_2v7_m40 took 172 to 228 s each, six at a time
+(`signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 6`). On an idle core
+the first cut's schematic took 134, 149 and 90 s for top at the three corners. The bias stacks of
+the series MIM pairs (96 small MOS) and the extracted core add about a quarter.
 
-The budget of 150 s for a top run and 5 minutes for a stress run is not met: a top run at
-ss_2v7_m40 takes about ten minutes of a loaded core, and the 31 top runs at ss_2v7_m40 dominate
-the CPU time of CI. The wall and CPU time of CI are printed at the end of every .ci/run.
+The budget is 150 s for a top run and 5 minutes for a stress run. Stress meets it, and top at
+ss_2v7_m40 does not (signoff/pending cpu_budget). CI runs 33 top runs, 3 stress runs, the leak,
+pump_dc and block runs and the planted faults: about 33 x 190 + 3 x 230 s, near 115 CPU-minutes,
+or about 60 minutes of wall time on two cores. The wall and CPU time of CI are printed at the end
+of every .ci/run. Each whole-IP bench has a time limit of 8 minutes, so that a run that crawls
+fails in minutes.
 
 Design failures
 ---------------
@@ -283,6 +286,32 @@ stop time passes. With gmin 1e-10, of the 30 mismatch samples at ss_2v7_m40, sam
 1.03 us on PH1 or PH2 as it falls at the first pump pulses, and sample 10 had not ended after 15
 minutes of a loaded core in the signoff run, nor after 19 minutes in a second run on its own deck.
 The other 26 regulate at 7.928 to 8.001 V. This is open (signoff/pending).
+
+The four samples were then rerun on their own decks with signoff's .spiceinit, which the stall
+needs (without ngspice's HSPICE compatibility mode, set by signoff, sample 14 ends). Each stops at a
+phase edge in the first microsecond, when one phase falls to 0 V while the other phase command
+rises. The nodes still moving at the last points are the falling phase line, the phase
+pre-driver, the clock driver's last-phase latch (a node about 0.14 V below ground), and the middle
+nodes of the series MIM pairs, below ground with their junctions. These attempts were recorded:
+
+1. Simulator settings on the samples' decks. Without bypass samples 10, 14 and 18 end but 19 stops
+   at the same edge (about 40 % slower); itl4 50 and 200, gmin 1e-9, Gear, KLU and trtol 7 leave
+   one or more of them stopping, and gmin 1e-9 and Gear crawl on the stress deck.
+2. A series resistance in each phase line. An ideal 30 ohm (a diagnostic) let all four samples
+   end, and a 36 ohm res_generic_po in the phase driver (W 40 um, L 30 um) let three end, while
+   sample 18 stopped on PH1 at 0.98 us. The resistor was not taken.
+3. The middle nodes' junctions. With the 1 um2 junctions of the series-pair middle nodes and their
+   well diodes removed (a diagnostic), all four samples ended, so the pump's middle nodes take part.
+   The middle nodes are now biased by diode-connected PMOS stacks (doc/pump_branch.rst), and with
+   them the four samples end. With that pump, the select-latch change of the clock driver and the
+   core extracted, the stress run at ss_2v7_m40 stopped at 1.056 us, and of the 30 samples,
+   samples 8 and 21 stop at 1.05 us with the same signature, and sample 9 did not end in 8
+   minutes.
+4. reltol 2e-3, now in the whole-IP decks, carries the stress run at ss_2v7_m40 through, but not
+   sample 8. Sample 8 cut at 1.2 us ends, so the stall follows the step history, as before.
+
+The other 27 samples regulate at 7.934 to 8.030 V with every figure met. The mismatch row and
+step_collapse stay open in signoff/pending.
 
 **READY lost after the switch closed.** The top run at tt_3v3_27 at the default tolerances ended
 with READY low. The sequencer took two rising clock edges at 4.0018 us, 10 ps apart in the

@@ -26,61 +26,72 @@ closes the switch. Every analog device is a 5 V device.
 
 ## Results
 
-All figures come from the schematic (xschem netlists with estimated wire loads; nothing is drawn or
-extracted yet), with the sequencer acting through ngspice's d_cosim and Icarus. Each comes from one
-`signoff sim signoff/hoylift.toml BENCH --corner C --samples 0 -j 1` run of the bench named in the
-last column, made with the benches as committed here, except where a note says otherwise.
+Every figure below comes from the whole IP with the core (both pump branches and both phase
+drivers) extracted from its layout and every other cell as its schematic (xschem netlists with
+estimated wire loads), with the sequencer acting through ngspice's d_cosim and Icarus. Each comes
+from `signoff sim signoff/hoylift.toml BENCH --corner tt_3v3_27,ss_2v7_m40,ff_3v6_125 --samples 0 -j 3`
+with the bench named in the last column, except where a note says otherwise.
 
 | row (limit) | tt_3v3_27 | ss_2v7_m40 | ff_3v6_125 | bench |
 |---|---|---|---|---|
 | function: READY, no FAULT, VOUT above 7.6 V (1) | 1 | 1 | 1 | top |
-| mean VHV, switch closed (7.76 to 8.24 V) | 7.969 | 7.974 | 7.973 | top |
-| mean VHV after PROG falls (7.76 to 8.24 V, own figure) | 7.981 | 7.985 | 7.989 | top |
-| ripple, larger of switch open and closed (0.25 V; stretch 0.10 V) | 0.083 | 0.074 | 0.120 | top |
-| start-up, EN to VHV at 7.6 V (10 us) | 2.21 | 4.09 | 1.53 | top |
-| highest VHV (8.5 V) | 8.026 | 8.030 | 8.057 | top |
-| VHV minus switch gate before the command (0.5 V) | 0.076 | 0.093 | 0.064 | top |
-| switch command to VOUT at 7.6 V (3 us) | 0.64 | 1.04 | 0.54 | top |
-| supply current at typical (0.7 mA, stretch 0.35 mA) | 0.296 | | | top |
-| mismatch, mean VHV of 30 samples (7.68 to 8.32 V) | | 7.928 to 8.001 (26 samples), 4 without a figure | | top |
-| largest abs Vgs (5.5 V) | 4.37 | 4.26 | 4.37 | stress |
-| largest abs Vds (10.5 V) | 8.08 | 7.99 | 8.08 | stress |
-| largest MIM voltage (5.0 V, own figure) | 4.55 | 4.11 | 4.83 | stress |
-| restart after a shut-down, EN to 7.6 V (10 us, own row) | 2.31 | 4.56 | 1.63 | stress |
+| mean VHV, switch closed (7.76 to 8.24 V) | 8.030 | 7.990 | 7.990 | top |
+| mean VHV after PROG falls (7.76 to 8.24 V, own row) | 8.037 | 7.987 | 8.010 | top |
+| ripple, larger of switch open and closed (0.25 V; stretch 0.10 V) | 0.131 | 0.082 | 0.111 | top |
+| start-up, EN to VHV at 7.6 V (10 us) | 2.16 | 4.04 | 1.61 | top |
+| highest VHV (8.5 V) | 8.113 | 8.030 | 8.070 | top |
+| VHV minus switch gate before the command (0.5 V) | 0.077 | 0.093 | 0.063 | top |
+| switch command to VOUT at 7.6 V (3 us) | 0.51 | 0.96 | 0.48 | top |
+| supply current at typical (0.7 mA, stretch 0.35 mA) | 0.311 | | | top |
+| mismatch, mean VHV of 30 samples (7.68 to 8.32 V) | | 7.934 to 8.030 (27 samples), 3 without a figure | | top |
+| largest abs Vgs (5.5 V) | 4.40 | 4.25 | 4.39 | stress |
+| largest abs Vds (10.5 V) | 8.08 | 8.03 | 8.12 | stress |
+| largest MIM voltage (5.0 V, own row) | 4.21 | 4.12 | 4.21 | stress |
+| restart after a shut-down, EN to 7.6 V (10 us, own row) | 2.18 | 4.46 | 1.65 | stress |
+| largest MIM DC voltage at 125 C (4.5 V, own row) | 3.28 | 3.38 | 3.26 | pump_dc |
 | shifter and switch from VHV, closed, 125 C (0.5 uA) | 0.013 | 0.007 | 0.027 | leak |
 | shifter and switch from VHV, open, 125 C (0.5 uA) | 0.016 | 0.014 | 0.020 | leak |
 
-The largest |Vgs| is set by a cascode of the high-side shifter (xshift.xm5 or xm6) and the largest
-|Vds| by the high-side switch (xswitch.xm1). The mismatch samples 1 to 19 come from
-`signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 5`; samples 20 to 30
-were run by ngspice on the deck that this command wrote for sample 1, with its seed changed and
-signoff's .spiceinit, to share the cores. Samples 14, 18 and 19 stop with "timestep too small" on a
-phase line at 0.9 to 1.0 us, and sample 10 had not ended after 15 minutes of a loaded core (nor
-after 19 minutes when run again), so the mismatch row stays open (doc/simulation.rst). Rows not yet met, and every part of the specification not built yet, are
-listed with their reasons in signoff/pending, which CI prints. The run time of each bench and the
-simulator settings are in doc/simulation.rst.
+The mismatch samples come from `signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 6`.
+Samples 8 and 21 stop with "timestep too small" at a phase edge early in the start-up and sample 9
+does not end within the bench's time limit, so the mismatch row stays open (doc/simulation.rst).
+pump_dc ran with `--at temp=125` at each corner. The leak figures are of the first cut's shifter
+and switch, which have not changed since, from the same command with the leak bench. The whole-IP
+decks run with reltol 2e-3, which moves vhv_mean at tt_3v3_27 by +56 mV and its ripple from 0.093 to
+0.131 V against the default; the stretch goals of ripple are missed at tt_3v3_27 and ff_3v6_125.
+The drawn cells are 58,244 um2 (pump_branch, one of two) and 884 um2 (phase_driver, one of two), as
+signoff reports them. Rows not yet met, and every part of the specification not built yet, are
+listed with their reasons in signoff/pending, which CI prints.
+
+![pump_branch layout](doc/pump_branch.png)
 
 ## Set up and run
 
 The machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice with XSPICE and d_cosim,
-xschem, Icarus Verilog, Yosys, Python 3 and the `signoff` command. `signoff` is the project's
-sign-off tool: its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN`
-means that everything that failed is on the pending list).
+xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`),
+Python 3 and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the
+verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is
+on the pending list).
 
 ```
 make build sim CORNER=tt_3v3_27   # netlists the schematics, compiles the sequencer, runs the whole IP
+make core CORNER=tt_3v3_27        # draws the core, signs off each drawn cell, runs the whole IP on it
 make test                         # what CI runs: installs, builds, unit tests, signoff run on signoff/*.toml
 ```
 
-`make sim` and `make stress CORNER=...` run the nominal circuit once. `make mc` runs the 30
-fixed-seed mismatch samples at ss_2v7_m40 (31 whole-IP runs). A whole-IP run takes seven to twelve
-minutes of one core, and CI about 40 to 60 minutes on eight cores (doc/simulation.rst).
+`make sim` and `make stress CORNER=...` run the nominal circuit once, and `make mc` runs the 30
+fixed-seed mismatch samples at ss_2v7_m40. `make layouts` draws the two leaf cells of the core
+(layout/CELL.tcl, Magic) into build/layout/, and `make pictures` makes the layout pictures in doc/
+from them. `signoff run signoff/pump_branch.toml` and `signoff run signoff/phase_driver.toml` judge
+each drawn cell alone (DRC, LVS, extraction and its own block bench). The whole-IP benches simulate
+both cells as extracted. Run times are in doc/simulation.rst.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells, one xschem schematic a cell |
+| layout/ | Magic scripts of the drawn cells and the picture script |
 | spice/ | hoylift.spice, the top level |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, the stress measurement and its command |
