@@ -8,8 +8,9 @@ opposite pairings, which no sign-off corner covers. Each block bench was run onc
 crossings, outside CI, and compared with the same bench at the sign-off corners and with the rows
 and block budgets that its figures bear on.
 
-All runs are of the schematics (build/xschem/CELL.spice, from `make build` at commit 7696b3c), with
-one ngspice thread and seed 1, as in signoff/hoylift.toml.
+The runs of the first six benches are of the schematics (build/xschem/CELL.spice, from `make build`
+at commit 7696b3c), with one ngspice thread and seed 1, as in signoff/hoylift.toml. The pump branch
+and clock driver runs are described in their own section.
 
 Crossings
 ---------
@@ -254,12 +255,30 @@ Misses
 No block stopped working at any crossing, and no figure of these runs missed a row of
 signoff/hoylift.toml, signoff/hoylift.limits.toml or signoff/phase_driver.toml.
 
+Pump branch and clock driver
+----------------------------
+
+The pump_branch and clock_comparator benches were run at the five crossings once both cells had
+their final form (commit 92bbe8e), with the core (pump_branch, phase_driver) extracted from its
+layout, by the same command with the two benches added to the crossing configuration.
+
+==== ========================= ========================= ================= =================
+name pump_branch i_out_8v_ua   largest pump MIM (V)      clock pulses_ok   dead time (ns)
+==== ========================= ========================= ================= =================
+X1   53.2                      3.73                      1                 1.06 to 1.30
+X2   33.0                      3.71                      1                 2.56 to 3.00
+X3   57.2                      3.74                      1                 1.44 to 1.55
+X4   27.8                      3.65                      1                 1.92 to 2.44
+X5   54.9                      3.75                      1                 1.57 to 1.79
+==== ========================= ========================= ================= =================
+
+Every branch delivers more than the 12 uA of branch_current (signoff/pump_branch.toml), the lowest
+at X4 (slow transistors with high passives), and no pump MIM exceeds 3.75 V. The skip loop fires
+alternating pulses at every crossing, with a decision slack of at least 7.3 ns (X2) and at least
+6.7 mV of overdrive at the comparator. The dead time stays within 1 to 3 ns, with 2.998 ns at X2
+closest to the top of that range.
+
 Not run
 -------
 
-- clock_comparator: not run, because the clock driver cell is being revised.
-- pump_branch: not run, because the pump branch cell is being revised. The phase_driver bench
-  loads its driver with two pump_branch instances, so its figures belong to the pump branch of
-  commit 7696b3c.
-- No crossing was run on an extracted layout, with mismatch samples, or with the whole-IP top and
-  stress benches.
+- No crossing was run with mismatch samples, or with the whole-IP top and stress benches.
