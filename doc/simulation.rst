@@ -257,7 +257,8 @@ The budget is 150 s for a top run and 5 minutes for a stress run. Stress meets i
 ss_2v7_m40 does not (signoff/pending cpu_budget). CI runs 33 top runs, 3 stress runs, the leak,
 pump_dc and block runs and the planted faults: about 33 x 190 + 3 x 230 s, near 115 CPU-minutes,
 or about 60 minutes of wall time on two cores. The wall and CPU time of CI are printed at the end
-of every .ci/run. Each whole-IP bench has a time limit of 8 minutes, so that a run that crawls
+of every .ci/run. In a fresh clone at commit 92bbe8e with an empty HOME, .ci/run took 1242 s of wall
+time on eight cores and 7489 s of CPU (125 CPU-minutes), which is about 63 minutes on two cores. Each whole-IP bench has a time limit of 8 minutes, so that a run that crawls
 fails in minutes.
 
 Design failures
