@@ -187,8 +187,10 @@ row says otherwise.
        well diodes went into forward bias. With those junctions removed (a diagnostic) the four
        samples that still stalled (10, 14, 18, 19) ended; with bypass off, itl4 200, gmin 1e-9 or
        Gear they did not. The middle nodes are now biased by diode-connected PMOS stacks (D9), with
-       which those four samples end. The stress run at ss_2v7_m40 then stalled at 1.056 us in the
-       same kind of event; reltol 2e-3 carries it (doc/simulation.rst).
+       which those four samples end. The stress run at ss_2v7_m40 and samples 8 and 21 then
+       stalled at 1.0565 us in the same kind of event, where the lower bias stacks' n-wells on the
+       middle nodes go into forward bias to the substrate (removing those well diodes lets sample 8
+       pass). reltol 2e-3 carries the stress run (doc/simulation.rst).
      - top and stress at three corners; the 30 samples
      - see the mismatch row and signoff/pending step_collapse
    * - D3

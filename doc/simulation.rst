@@ -309,7 +309,20 @@ nodes of the series MIM pairs, below ground with their junctions. These attempts
    samples 8 and 21 stop at 1.05 us with the same signature, and sample 9 did not end in 8
    minutes.
 4. reltol 2e-3, now in the whole-IP decks, carries the stress run at ss_2v7_m40 through, but not
-   sample 8. Sample 8 cut at 1.2 us ends, so the stall follows the step history, as before.
+   sample 8, whose deck cut at 1.2 us stops at the same instant.
+
+5. KLU. The top runs at the three corners were about 20 % faster with the same figures within
+   their ripple (vhv_mean 8.018, 7.989 and 7.988 V), but samples 8 and 21 stopped at the same
+   instant and the stress run at ss_2v7_m40 did not end within 8 minutes. KLU was not taken.
+
+Samples 8 and 21 and the stress run stop at the same instant, 1.0565 us, as PH2 reaches 0 V and
+the middle nodes of the pairs that it carries go about 0.1 V below ground. Each middle node
+carries the n-well of its lower bias stack, so its well-to-substrate diode is then forward biased.
+With those eight well diodes removed from the deck of sample 8 (a diagnostic), the run passes that
+instant, while symmetric junction areas in the stack devices do not help. The next design step is
+to keep every well of the pump at or above ground, for example the lower stacks in a well on the
+pump node with stacks resized for the body effect, which also keeps the wells from injecting into
+the substrate at start-up.
 
 The other 27 samples regulate at 7.934 to 8.030 V with every figure met. The mismatch row and
 step_collapse stay open in signoff/pending.
