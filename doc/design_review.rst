@@ -201,7 +201,9 @@ row says otherwise.
      - clock_powerup (32 cases, powerup_fails 0 at three corners); clock_margin with each delay
        10 % short and long (margin_fails 0 at three corners); clock_comparator at 0.2 ns and 0.5 ns
        steps at ss_2v7_m40
-     - fixed; every sample starts (mismatch row)
+     - fixed; the pump starts in every sample that ends; the nominal top run at ss_2v7_m40 cut at
+       3 us starts the pump at 0.5 ns and 0.2 ns largest steps (VHV 5.36 V at 3 us at 0.5 ns,
+       1.38 V at 1.06 us at 0.2 ns), and the 0.2 ns run then stops at the 1.0566 us event of D2
    * - D4
      - A short res_xhigh_po read 590 kV at the last point of the stress run.
      - serious
