@@ -1,8 +1,9 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_values import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = (ROOT / "benches" / "phase_driver.sp").read_text()
@@ -58,14 +59,7 @@ def run_measures(tmp_path, out, ph2):
     standin = standin.replace("OUT_PWL", pwl(out)).replace("PH2_PWL", pwl(ph2))
     params = "\n".join(line for line in BENCH.split("\n") if line.startswith((".param", ".csparam")))
     deck = standin + params + "\n.tran 0.05n {t_stop} 0 0.05n\n" + BENCH[BENCH.index(".control"):]
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    values = {}
-    for line in done.stdout.split("\n"):
-        match = re.fullmatch(r"(\w+) = ([-+\d.eE]+)", line.strip())
-        if match:
-            values[match[1]] = float(match[2])
-    return values, done.stdout + done.stderr
+    return run_deck(tmp_path, deck)
 
 
 def test_known_figures(tmp_path):

@@ -1,9 +1,10 @@
 import dataclasses
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_values import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = (ROOT / "benches" / "top.sp").read_text()
@@ -107,14 +108,7 @@ def run_top_measures(tmp_path, scenario):
     for name, points in scenario.waves().items():
         standin = standin.replace(f"{name}_PWL", " ".join(f"{time:.6e} {value:.6g}" for time, value in points))
     deck = standin + "\n" + BENCH[BENCH.index("* program command"):]
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    values = {}
-    for line in done.stdout.split("\n"):
-        match = re.fullmatch(r"(\w+) = ([-+\d.eE]+)", line.strip())
-        if match:
-            values[match[1]] = float(match[2])
-    return values, done.stdout + done.stderr
+    return run_deck(tmp_path, deck)
 
 
 def measured(log, name):
