@@ -1,5 +1,5 @@
 clock_margin: skip loop with the clock driver's window and sample delays each 10 % short and long
-.include ../spice/pump_loads.spice
+.include ../spice/pump_branch_wells.spice
 
 .param tmax=0.5n
 
@@ -47,10 +47,8 @@ xph2 p2 ph2 vdd_ph 0 phase_driver
 xcmp vfb vref sample arm dec vhv_ok vdd_cmp 0 comparator
 
 * both pump branches into VHV, held near 7.5 V by a large capacitor and a 1 kohm source
-xpump_a ph1 ph2 vdd_pump vhv 0 pa_w1 pa_w2 pa_w3 pa_w4 pa_w5 pa_w6 pa_w7 pa_w8 pa_w9 pa_w10 pa_n1 pa_n2 pa_n3 pa_n4 pa_n5 pa_n6 pa_n7 pa_n8 pa_n9 pa_mid2 pa_mid3 pa_mid4 pa_mid5 pa_mid6 pa_mid7 pa_mid8 pa_mid9 pump_branch
-xpump_a_loads ph1 ph2 vdd_pump vhv 0 pa_w1 pa_w2 pa_w3 pa_w4 pa_w5 pa_w6 pa_w7 pa_w8 pa_w9 pa_w10 pa_n1 pa_n2 pa_n3 pa_n4 pa_n5 pa_n6 pa_n7 pa_n8 pa_n9 pa_mid2 pa_mid3 pa_mid4 pa_mid5 pa_mid6 pa_mid7 pa_mid8 pa_mid9 pump_branch_loads
-xpump_b ph2 ph1 vdd_pump vhv 0 pb_w1 pb_w2 pb_w3 pb_w4 pb_w5 pb_w6 pb_w7 pb_w8 pb_w9 pb_w10 pb_n1 pb_n2 pb_n3 pb_n4 pb_n5 pb_n6 pb_n7 pb_n8 pb_n9 pb_mid2 pb_mid3 pb_mid4 pb_mid5 pb_mid6 pb_mid7 pb_mid8 pb_mid9 pump_branch
-xpump_b_loads ph2 ph1 vdd_pump vhv 0 pb_w1 pb_w2 pb_w3 pb_w4 pb_w5 pb_w6 pb_w7 pb_w8 pb_w9 pb_w10 pb_n1 pb_n2 pb_n3 pb_n4 pb_n5 pb_n6 pb_n7 pb_n8 pb_n9 pb_mid2 pb_mid3 pb_mid4 pb_mid5 pb_mid6 pb_mid7 pb_mid8 pb_mid9 pump_branch_loads
+xpump_a ph1 ph2 vdd_pump vhv 0 pump_branch_wells
+xpump_b ph2 ph1 vdd_pump vhv 0 pump_branch_wells
 vhv_src vhv_s 0 7.5
 rhv vhv_s vhv 1k
 chold vhv 0 1n

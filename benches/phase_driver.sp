@@ -1,6 +1,6 @@
 phase_driver bench: one phase driver into the phase line of both pump branches, pumping into 8.0 V
 .include ../build/xschem/pump_branch.spice
-.include ../spice/pump_loads.spice
+.include ../spice/pump_branch_wells.spice
 
 .param period=50n edge=1n width=22n
 .param t_ramp=50n t_start=1.5u edges=10
@@ -40,10 +40,8 @@ xother p2 ph2 vdd_other 0 phase_driver
 viout out ph1 0
 cwire ph1 0 50f
 * the pump as a schematic, so with its bottom-plate and wire estimates
-xpump_a ph1 ph2 vdd_pump vhv 0 pa_w1 pa_w2 pa_w3 pa_w4 pa_w5 pa_w6 pa_w7 pa_w8 pa_w9 pa_w10 pa_n1 pa_n2 pa_n3 pa_n4 pa_n5 pa_n6 pa_n7 pa_n8 pa_n9 pa_mid2 pa_mid3 pa_mid4 pa_mid5 pa_mid6 pa_mid7 pa_mid8 pa_mid9 pump_branch
-xpump_a_loads ph1 ph2 vdd_pump vhv 0 pa_w1 pa_w2 pa_w3 pa_w4 pa_w5 pa_w6 pa_w7 pa_w8 pa_w9 pa_w10 pa_n1 pa_n2 pa_n3 pa_n4 pa_n5 pa_n6 pa_n7 pa_n8 pa_n9 pa_mid2 pa_mid3 pa_mid4 pa_mid5 pa_mid6 pa_mid7 pa_mid8 pa_mid9 pump_branch_loads estimates=1
-xpump_b ph2 ph1 vdd_pump vhv 0 pb_w1 pb_w2 pb_w3 pb_w4 pb_w5 pb_w6 pb_w7 pb_w8 pb_w9 pb_w10 pb_n1 pb_n2 pb_n3 pb_n4 pb_n5 pb_n6 pb_n7 pb_n8 pb_n9 pb_mid2 pb_mid3 pb_mid4 pb_mid5 pb_mid6 pb_mid7 pb_mid8 pb_mid9 pump_branch
-xpump_b_loads ph2 ph1 vdd_pump vhv 0 pb_w1 pb_w2 pb_w3 pb_w4 pb_w5 pb_w6 pb_w7 pb_w8 pb_w9 pb_w10 pb_n1 pb_n2 pb_n3 pb_n4 pb_n5 pb_n6 pb_n7 pb_n8 pb_n9 pb_mid2 pb_mid3 pb_mid4 pb_mid5 pb_mid6 pb_mid7 pb_mid8 pb_mid9 pump_branch_loads estimates=1
+xpump_a ph1 ph2 vdd_pump vhv 0 pump_branch_wells estimates=1
+xpump_b ph2 ph1 vdd_pump vhv 0 pump_branch_wells estimates=1
 vhv vhv 0 pwl(0 0 0.5u 8.0)
 
 * the pump's floating wells leave no usable operating point, so the run starts from zero

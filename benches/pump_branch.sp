@@ -1,5 +1,5 @@
 pump_branch bench: one branch, VOUT held at 7.0 V and 8.0 V
-.include ../spice/pump_loads.spice
+.include ../spice/pump_branch_wells.spice
 
 .param vout_low=7.0 vout_high=8.0
 .param period=50n edge=2n width=20n
@@ -18,19 +18,17 @@ rphb7 phb7_src phb7 25
 rpha8 pha8_src pha8 25
 rphb8 phb8_src phb8 25
 
-* two copies, one per output level; every well, pump node and middle node is a port of the cell
-x7 pha7 phb7 vin out7 0 w7_1 w7_2 w7_3 w7_4 w7_5 w7_6 w7_7 w7_8 w7_9 w7_10 n7_1 n7_2 n7_3 n7_4 n7_5 n7_6 n7_7 n7_8 n7_9 m7_2 m7_3 m7_4 m7_5 m7_6 m7_7 m7_8 m7_9 pump_branch
-x8 pha8 phb8 vin out8 0 w8_1 w8_2 w8_3 w8_4 w8_5 w8_6 w8_7 w8_8 w8_9 w8_10 n8_1 n8_2 n8_3 n8_4 n8_5 n8_6 n8_7 n8_8 n8_9 m8_2 m8_3 m8_4 m8_5 m8_6 m8_7 m8_8 m8_9 pump_branch
-xl7 pha7 phb7 vin out7 0 w7_1 w7_2 w7_3 w7_4 w7_5 w7_6 w7_7 w7_8 w7_9 w7_10 n7_1 n7_2 n7_3 n7_4 n7_5 n7_6 n7_7 n7_8 n7_9 m7_2 m7_3 m7_4 m7_5 m7_6 m7_7 m7_8 m7_9 pump_branch_loads
-xl8 pha8 phb8 vin out8 0 w8_1 w8_2 w8_3 w8_4 w8_5 w8_6 w8_7 w8_8 w8_9 w8_10 n8_1 n8_2 n8_3 n8_4 n8_5 n8_6 n8_7 n8_8 n8_9 m8_2 m8_3 m8_4 m8_5 m8_6 m8_7 m8_8 m8_9 pump_branch_loads
+* two copies, one per output level, each with its well diodes
+x7 pha7 phb7 vin out7 0 pump_branch_wells
+x8 pha8 phb8 vin out8 0 pump_branch_wells
 
 * outputs ramp up behind the supply
 vhold7 out7 0 pwl(0 0 0.5u {vout_low})
 vhold8 out8 0 pwl(0 0 0.5u {vout_high})
 
 .save i(vhold7) i(vhold8) v(pha8) v(phb8) v(vin) v(out8)
-.save v(n8_1) v(n8_2) v(n8_3) v(n8_4) v(n8_5) v(n8_6) v(n8_7) v(n8_8) v(n8_9)
-.save v(m8_2) v(m8_3) v(m8_4) v(m8_5) v(m8_6) v(m8_7) v(m8_8) v(m8_9) v(w8_5)
+.save v(x8.n1) v(x8.n2) v(x8.n3) v(x8.n4) v(x8.n5) v(x8.n6) v(x8.n7) v(x8.n8) v(x8.n9)
+.save v(x8.mid2) v(x8.mid3) v(x8.mid4) v(x8.mid5) v(x8.mid6) v(x8.mid7) v(x8.mid8) v(x8.mid9) v(x8.well5)
 
 * 0.8 nA at 8 V across each junction, as in the whole-IP decks; with less, the extracted cell
 * stopped with a step collapse at a phase edge at ss_2v7_m40
@@ -55,9 +53,9 @@ let i_out_8v_drift_pct = 100 * (i8 - i8_before) / i8
 * middle diode (N4 to N5) while PHB is up and PHA down
 meas tran supply_level avg v(vin) from=$&t_start to=$&t_stop
 let transfer = (v(phb8) gt 0.9 * supply_level) * (v(pha8) lt 0.1 * supply_level)
-let drop = v(n8_4) - v(n8_5)
+let drop = v(x8.n4) - v(x8.n5)
 let drop_on = drop * transfer
-let well_on = (v(w8_5) - v(n8_4)) * transfer - 100 * (1 - transfer)
+let well_on = (v(x8.well5) - v(x8.n4)) * transfer - 100 * (1 - transfer)
 meas tran drop_area integ drop_on from=$&t_start to=$&t_stop
 meas tran on_time integ transfer from=$&t_start to=$&t_stop
 meas tran well_source_max max well_on from=$&t_start to=$&t_stop
@@ -68,7 +66,7 @@ let gs_fwd_max = 0
 let gs_rev_max = 0
 let gd_rev_max = 0
 let vup = v(vin)
-let vdown = v(n8_1)
+let vdown = v(x8.n1)
 foreach next 2 3 4 5 6 7 8 9 10
   let forward = vup - vdown
   let reverse = vdown - vup
@@ -83,7 +81,7 @@ foreach next 2 3 4 5 6 7 8 9 10
   if $next eq 10
     let vdown = v(out8)
   else
-    let vdown = v(n8_$next)
+    let vdown = v(x8.n$next)
   end
 end
 let forward = vup - vdown
@@ -105,14 +103,14 @@ foreach stage 1 2 3 4 5 6 7 8 9
     let vphase = v(phb8)
   end
   if $stage ge 2
-    let across_top = abs(v(n8_$stage) - v(m8_$stage))
-    let across_bottom = abs(v(m8_$stage) - vphase)
+    let across_top = abs(v(x8.n$stage) - v(x8.mid$stage))
+    let across_bottom = abs(v(x8.mid$stage) - vphase)
     meas tran top_max max across_top
     meas tran bottom_max max across_bottom
     echo "mim_v_stage$stage = $&top_max $&bottom_max"
     let mim_v_max = max(mim_v_max, max(top_max, bottom_max))
   else
-    let across = abs(v(n8_$stage) - vphase)
+    let across = abs(v(x8.n$stage) - vphase)
     meas tran single_max max across
     echo "mim_v_stage$stage = $&single_max"
     let mim_v_max = max(mim_v_max, single_max)

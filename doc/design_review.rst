@@ -251,7 +251,7 @@ row says otherwise.
      - LVS and the well diodes of the drawn pump exclude each other.
      - serious
      - Every well and every node that carries a well is a port of pump_branch; the n-well diodes
-       with the drawn area and perimeter sit one level up (spice/pump_loads.spice), in schematic
+       with the drawn area and perimeter sit one level up (spice/pump_branch_wells.spice), in schematic
        and extracted runs alike.
      - signoff/pump_branch.toml (LVS match); every whole-IP bench
      - fixed

@@ -14,10 +14,9 @@ highest diffusion of its device and body effect does not grow along the chain. T
 xschem/pump_branch.sch.
 
 The cell holds only what Magic extracts: MOS devices and MIM capacitors. The n-well-to-substrate
-diode of every well, the MIM bottom plates and the wire loads sit one level up, next to the two
-instances in spice/hoylift.spice, and next to the instances in benches/pump_branch.sp,
-benches/pump_dc.sp and benches/clock_comparator.sp. For that, every node that carries a well is a
-port of the cell.
+diode of every well, the MIM bottom plates and the wire loads sit one level up, in the subcircuit
+pump_branch_wells (spice/pump_branch_wells.spice) that hoylift.spice and the benches instantiate,
+and in benches/pump_dc.sp. For that, every node that carries a well is a port of the cell.
 
 Ports
 -----
@@ -75,7 +74,7 @@ on the stacks the values that Magic extracts from the drawn fingers (0.1218 um2 
 ends of a stack, 0.0609 um2 and 0.71 um on each side of a shared diffusion). No separate diode is
 drawn for them.
 
-One level up (spice/hoylift.spice, and the benches) each instance gets:
+One level up (pump_branch_wells) each branch gets:
 
 ============================ =====================================================================
 element                      value
@@ -93,8 +92,8 @@ wire loads                   1 fF per well, 4 fF per pump node, 25 fF per phase 
 The well diode is the n-well diode of the PDK's combined model set, which signoff loads, carried as
 sky130_fd_pr__model__parasitic__diode_pd2nw; diode_ps2nw is not defined there. Its area and
 perimeter are given in um2 and um, because the models run with a 1e-6 scale. The bottom-plate and
-wire figures are estimates: once the extracted cell is the one simulated at the top level, they go
-(hoylift.spice says so), since the extraction carries its own (see Layout).
+wire figures are estimates, used only where the schematic is simulated (estimates=1, as in the
+phase_driver bench), since the extraction carries its own (see Layout).
 
 MIM voltage
 -----------
@@ -391,11 +390,14 @@ Design failures
 - Metal4 of N1 started 0.335 um above stage 1's top plate, whose metal4 ends 0.4 um inside the
   bottom plate (met4.5b); and the metal4 of Nk met the two-unit arrays only at their 0.52 um
   joining strip (met4.5a). Fix: the metal4 runs start on the top plates.
-- A signoff sim started from the wrong folder simulated another checkout (the first cut's
-  netlist); the figures were run again from this worktree, and the stray run folder was removed.
+- With the extracted cell and no estimates one level up, the block bench at ss_2v7_m40 stopped
+  with "timestep too small" on PHA at 50 ns, the second phase edge of the start-up. Cause: the
+  same step collapse at a phase edge that the whole IP shows at start-up (doc/simulation.rst);
+  with gmin 1e-10 the run ends (20.1 uA) and with Gear it does not. Fix: the bench sets gmin 1e-10,
+  as the whole-IP decks do.
 
 Not run
 -------
 
-Mismatch; the whole-IP top and stress runs with this cell (its MIM figure, stress.mim_v_max, is the
-one that covers the restart with charged wells); the extracted cell inside the whole IP.
+Mismatch of the block bench alone. The whole IP with this cell extracted is run by top, stress and
+the 30 mismatch samples (README and doc/simulation.rst).

@@ -254,7 +254,18 @@ the first cut's schematic took 134, 149 and 90 s for top at the three corners. T
 the series MIM pairs (96 small MOS) and the extracted core add about a quarter.
 
 The budget is 150 s for a top run and 5 minutes for a stress run. Stress meets it, and top at
-ss_2v7_m40 does not (signoff/pending cpu_budget). CI runs 33 top runs, 3 stress runs, the leak,
+ss_2v7_m40 does not (signoff/pending cpu_budget). Attempts on the top run at ss_2v7_m40:
+
+1. A 5 ns largest step at tt_3v3_27 took the same number of time points as 2 ns (45834 against
+   46205), since the edges set the step; no gain.
+2. reltol 2e-3 (taken for the stall, above) gave 180 to 184 s. The same run at the default
+   reltol was stopped by a 5-minute limit with six runs sharing the machine, and the schematic core
+   with the bias stacks took 208 s, so the gain of reltol alone was not measured.
+3. KLU gave 148 s with the same figures, but the stress run at ss_2v7_m40 did not end within 8
+   minutes with it, so it was not taken (Design failures).
+
+With a time limit of 5 minutes, the top run at ss_2v7_m40 was stopped while six runs shared the
+machine, so the limits of top and stress are 8 minutes. CI runs 33 top runs, 3 stress runs, the leak,
 pump_dc and block runs and the planted faults: about 33 x 190 + 3 x 230 s, near 115 CPU-minutes,
 or about 60 minutes of wall time on two cores. The wall and CPU time of CI are printed at the end
 of every .ci/run. In a fresh clone at commit 92bbe8e with an empty HOME, .ci/run took 1242 s of wall

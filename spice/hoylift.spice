@@ -1,5 +1,5 @@
 * hoylift top level
-.include pump_loads.spice
+.include pump_branch_wells.spice
 
 * sequencer boundary
 .model hoylift_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hoylift_sequencer.vvp"]
@@ -39,10 +39,8 @@ xls_arm arm arm_io arm_iob VCCD VDDIO VSS ls_up
 xclock clk_io pump_en_io dec p1 p2 sample VDDIO VSS clock_driver
 xph1 p1 ph1 VDDIO VSS phase_driver
 xph2 p2 ph2 VDDIO VSS phase_driver
-xpump_a ph1 ph2 VDDIO VHV VSS pa_w1 pa_w2 pa_w3 pa_w4 pa_w5 pa_w6 pa_w7 pa_w8 pa_w9 pa_w10 pa_n1 pa_n2 pa_n3 pa_n4 pa_n5 pa_n6 pa_n7 pa_n8 pa_n9 pa_mid2 pa_mid3 pa_mid4 pa_mid5 pa_mid6 pa_mid7 pa_mid8 pa_mid9 pump_branch
-xpump_a_loads ph1 ph2 VDDIO VHV VSS pa_w1 pa_w2 pa_w3 pa_w4 pa_w5 pa_w6 pa_w7 pa_w8 pa_w9 pa_w10 pa_n1 pa_n2 pa_n3 pa_n4 pa_n5 pa_n6 pa_n7 pa_n8 pa_n9 pa_mid2 pa_mid3 pa_mid4 pa_mid5 pa_mid6 pa_mid7 pa_mid8 pa_mid9 pump_branch_loads
-xpump_b ph2 ph1 VDDIO VHV VSS pb_w1 pb_w2 pb_w3 pb_w4 pb_w5 pb_w6 pb_w7 pb_w8 pb_w9 pb_w10 pb_n1 pb_n2 pb_n3 pb_n4 pb_n5 pb_n6 pb_n7 pb_n8 pb_n9 pb_mid2 pb_mid3 pb_mid4 pb_mid5 pb_mid6 pb_mid7 pb_mid8 pb_mid9 pump_branch
-xpump_b_loads ph2 ph1 VDDIO VHV VSS pb_w1 pb_w2 pb_w3 pb_w4 pb_w5 pb_w6 pb_w7 pb_w8 pb_w9 pb_w10 pb_n1 pb_n2 pb_n3 pb_n4 pb_n5 pb_n6 pb_n7 pb_n8 pb_n9 pb_mid2 pb_mid3 pb_mid4 pb_mid5 pb_mid6 pb_mid7 pb_mid8 pb_mid9 pump_branch_loads
+xpump_a ph1 ph2 VDDIO VHV VSS pump_branch_wells
+xpump_b ph2 ph1 VDDIO VHV VSS pump_branch_wells
 xdiv VHV vfb vbias VSS divider
 xcmp vfb VREF sample arm_io dec vhv_ok VDDIO VSS comparator
 xls_ok vhv_ok ok_v VCCD VSS ls_down

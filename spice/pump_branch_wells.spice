@@ -1,8 +1,10 @@
-* what sits one level above pump_branch: the n-well-to-substrate diode of every well of the cell
-* (pump diodes' floating wells, the bias stacks' wells on Nk and MIDk) with the drawn area and
-* perimeter, which Magic does not extract, and, for runs of the schematic only (estimates=1), the
-* MIM bottom plates (3 % of each unit) and wire loads that the extracted cell carries itself
-.subckt pump_branch_loads pha phb vin vout vss well1 well2 well3 well4 well5 well6 well7 well8 well9 well10 n1 n2 n3 n4 n5 n6 n7 n8 n9 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 estimates=0
+* one pump branch with what sits one level above the drawn cell: the n-well-to-substrate diode of
+* every well of the cell (pump diodes' floating wells, the bias stacks' wells on Nk and MIDk) with the
+* drawn area and perimeter, which Magic does not extract, and, for runs of the schematic only
+* (estimates=1), the MIM bottom plates (3 % of each unit) and wire loads that the extracted cell
+* carries itself
+.subckt pump_branch_wells pha phb vin vout vss estimates=0
+xbranch pha phb vin vout vss well1 well2 well3 well4 well5 well6 well7 well8 well9 well10 n1 n2 n3 n4 n5 n6 n7 n8 n9 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 pump_branch
 xdw1 vss well1 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
 xdw2 vss well2 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
 xdw3 vss well3 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
@@ -69,4 +71,4 @@ cwa pha vss {estimates * 25e-15}
 cwb phb vss {estimates * 25e-15}
 cwi vin vss {estimates * 5e-15}
 cwo vout vss {estimates * 8e-15}
-.ends pump_branch_loads
+.ends pump_branch_wells

@@ -30,7 +30,8 @@ Every figure below comes from the whole IP with the core (both pump branches and
 drivers) extracted from its layout and every other cell as its schematic (xschem netlists with
 estimated wire loads), with the sequencer acting through ngspice's d_cosim and Icarus. Each comes
 from `signoff sim signoff/hoylift.toml BENCH --corner tt_3v3_27,ss_2v7_m40,ff_3v6_125 --samples 0 -j 3`
-with the bench named in the last column, except where a note says otherwise.
+with the bench named in the last column, except where a note says otherwise. The whole .ci/run of
+a fresh clone (signoff run signoff/hoylift.toml) printed the same figures.
 
 | row (limit) | tt_3v3_27 | ss_2v7_m40 | ff_3v6_125 | bench |
 |---|---|---|---|---|
