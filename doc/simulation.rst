@@ -330,10 +330,16 @@ Samples 8 and 21 and the stress run stop at the same instant, 1.0565 us, as PH2 
 the middle nodes of the pairs that it carries go about 0.1 V below ground. Each middle node
 carries the n-well of its lower bias stack, so its well-to-substrate diode is then forward biased.
 With those eight well diodes removed from the deck of sample 8 (a diagnostic), the run passes that
-instant, while symmetric junction areas in the stack devices do not help. The next design step is
-to keep every well of the pump at or above ground, for example the lower stacks in a well on the
-pump node with stacks resized for the body effect, which also keeps the wells from injecting into
-the substrate at start-up.
+instant, while symmetric junction areas in the stack devices do not help.
+
+6. The lower stacks' wells on the pump node. On the deck of sample 8 cut at 1.2 us, every device
+   of the lower stacks had its body moved from MIDk to Nk in the extracted netlist, and the eight
+   well diodes moved with them (a diagnostic deck, not committed). The run
+   took 59 Newton iterations a time point from the start (6 in the unchanged deck), and stopped
+   with "timestep too small" at 0.681 us, earlier than before. The change is also wrong as a
+   circuit: the last diffusion of a lower stack sits on the phase line, so inside a well on Nk it
+   is a p+ emitter that the phase at VDDIO forward biases while the chain is still below VDDIO,
+   injecting into the substrate. Not taken.
 
 The other 27 samples regulate at 7.934 to 8.030 V with every figure met. The mismatch row and
 step_collapse stay open in signoff/pending.
