@@ -263,6 +263,13 @@ ss_2v7_m40 does not (signoff/pending cpu_budget). Attempts on the top run at ss_
    with the bias stacks took 208 s, so the gain of reltol alone was not measured.
 3. KLU gave 148 s with the same figures, but the stress run at ss_2v7_m40 did not end within 8
    minutes with it, so it was not taken (Design failures).
+4. Step control. On the top deck at ss_2v7_m40 cut at 2.5 us (9364 accepted and 3506 rejected
+   time points, 54854 iterations, 51 s), trtol 4 and 7 and itl4 25 gave exactly the same time points
+   and iterations as trtol 2, and vntol 1e-5 and 1e-4 the same time points with 3 to 5 % fewer
+   iterations. Only reltol moved them (1e-2 gave 3890 and 914 points in 21 s), which is too loose
+   for the ripple figures. The steps are taken at the phase and clock edges (about 220 points in
+   each 50 ns period, most of them 0.01 to 0.5 ns long), and with the bias stacks removed from the
+   extracted branch (a diagnostic) the full run took as many points. Not taken.
 
 With a time limit of 5 minutes, the top run at ss_2v7_m40 was stopped while six runs shared the
 machine, so the limits of top and stress are 8 minutes. CI runs 33 top runs, 3 stress runs, the leak,
