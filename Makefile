@@ -7,7 +7,7 @@ PYTHON ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/hoylift_sequencer.vvp
 
-.PHONY: all build sim mc stress test deps unit signoff clean core layouts pictures
+.PHONY: all build sim mc stress model test deps unit signoff clean core layouts pictures
 
 all: build
 
@@ -53,6 +53,10 @@ mc: build
 
 stress: build
 	signoff sim $(CONFIG) stress --corner $(CORNER) --samples 0 -j 1
+
+# the drawn cells are simulated as extracted, so their layouts come first
+model: build $(LAYOUTS)
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

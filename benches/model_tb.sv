@@ -13,6 +13,8 @@ module model_tb;
 
   hoylift_model dut (.clk, .rst_n, .en, .prog, .vref, .ready, .fault, .vhv, .vout);
 
+  always @(posedge dut.pump_en) $display("pump_en_ns = %.3f", $realtime);
+
   // edges are taken at their midpoints
   always begin
     #0.5 clk = 1'b1;
@@ -35,7 +37,8 @@ module model_tb;
         #(rst_ns + 0.5) rst_n = 1'b1;
       end
       begin
-        #(en_ns + 0.5) en = 1'b1;
+        // EN meets a clock edge at the pins, and the transistor run takes it at that edge
+        #(en_ns + 0.499) en = 1'b1;
       end
     join_none
     while ($realtime <= stop_ns) begin
