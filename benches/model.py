@@ -25,7 +25,7 @@ MODEL_SOURCES = ["model/hoylift_pump.sv", "model/hoylift_clock.sv", "model/hoyli
                  "model/hoylift_switch.sv", "model/hoylift_load.sv", "model/hoylift_model.sv",
                  "rtl/hoylift_sequencer.sv", "benches/model_tb.sv"]
 SCALARS = ("phase_delay_ns", "sample_delay_ns", "decision_delay_ns", "divider_ratio", "comparator_offset_mv",
-           "divider_mohm", "vhv_extra_cap_pf", "switch_on_ohm", "switch_delay_ns", "ground_ohm")
+           "vhv_load_mohm", "vhv_extra_cap_pf", "switch_on_ohm", "switch_delay_ns", "ground_ohm")
 
 
 class ModelError(Exception):
@@ -258,7 +258,7 @@ def switch_params(waves, vccd, t_hv=0.5e-6, slope=4e6, vtarget=8.0, t_on=4.5e-6,
     ground_ohm = -float(numpy.interp(half_way, time, vout)) / float(numpy.interp(half_way, time, line))
     if not on_ohm > 0 or not ground_ohm > 0:
         raise ModelError(f"switch resistances {on_ohm:g} and {ground_ohm:g} ohm")
-    return {"divider_ohm": resistance, "extra_cap": cap, "switch_delay": closed - command,
+    return {"load_ohm": resistance, "extra_cap": cap, "switch_delay": closed - command,
             "switch_on_ohm": on_ohm, "ground_ohm": ground_ohm}
 
 
@@ -397,7 +397,7 @@ def run_bench():
         "decision_delay_ns": comparator["decision_delay"] * 1e9,
         "divider_ratio": comparator["divider_ratio"],
         "comparator_offset_mv": comparator["comparator_offset"] * 1e3,
-        "divider_mohm": switch["divider_ohm"] * 1e-6,
+        "vhv_load_mohm": switch["load_ohm"] * 1e-6,
         "vhv_extra_cap_pf": switch["extra_cap"] * 1e12,
         "switch_on_ohm": switch["switch_on_ohm"],
         "switch_delay_ns": switch["switch_delay"] * 1e9,

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 // VHV and VOUT nodes with the specification's loads: 20 pF and a 10 uA sink on VHV (fading to
-// zero below 0.5 V), 5 pF on VOUT, plus the divider's resistance and the capacitance that the
-// divider, shifter and switch add on VHV. Pump charge lands at once; the rest is integrated.
+// zero below 0.5 V), 5 pF on VOUT, plus the static load and the capacitance that the divider,
+// shifter and switch put on VHV. Pump charge lands at once; the rest is integrated.
 module hoylift_load #(
     parameter real STEP_NS = 1.0
 ) (
@@ -20,7 +20,7 @@ module hoylift_load #(
   localparam real SINK_KNEE_V = 0.5;
 
   real extra_cap_pf = 0.0;
-  real divider_mohm = 0.0;
+  real vhv_load_mohm = 0.0;
 
   real charge_seen = 0.0;
   real updated_ns = 0.0;
@@ -46,7 +46,7 @@ module hoylift_load #(
       out_k = VOUT_CAP_PF / dt;
       g = 1e3 * on_conductance;
       gg = 1e3 * ground_conductance;
-      drain_ua = sink_ua(vhv) + vhv / divider_mohm;
+      drain_ua = sink_ua(vhv) + vhv / vhv_load_mohm;
       a11 = hv_k + g;
       a12 = -g;
       a22 = out_k + g + gg;

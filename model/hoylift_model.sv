@@ -36,7 +36,7 @@ module hoylift_model (
   string names[0:NAMES-1] = '{
       "pump_a_vhv", "pump_a_charge_pc", "pump_b_vhv", "pump_b_charge_pc",
       "phase_delay_ns", "sample_delay_ns", "decision_delay_ns",
-      "divider_ratio", "comparator_offset_mv", "divider_mohm", "vhv_extra_cap_pf",
+      "divider_ratio", "comparator_offset_mv", "vhv_load_mohm", "vhv_extra_cap_pf",
       "switch_on_ohm", "switch_delay_ns", "ground_ohm"};
   bit  given[0:NAMES-1];
   real values[0:NAMES-1][0:POINTS_MAX-1];
@@ -182,7 +182,7 @@ module hoylift_model (
     comparator.decision_delay_ns = scalar("decision_delay_ns", 0.0, SLOT_NS);
     comparator.divider_ratio = scalar("divider_ratio", 0.0, 1.0);
     comparator.offset_mv = scalar("comparator_offset_mv", -100.0, 100.0);
-    load.divider_mohm = scalar("divider_mohm", 0.0, 1e6);
+    load.vhv_load_mohm = scalar("vhv_load_mohm", 0.0, 1e6);
     load.extra_cap_pf = scalar("vhv_extra_cap_pf", -1e-9, 1e3);
     switch_pair.on_ohm = scalar("switch_on_ohm", 0.0, 1e9);
     switch_pair.delay_ns = scalar("switch_delay_ns", -1e-9, 1e4);

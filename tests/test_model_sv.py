@@ -31,7 +31,7 @@ def simulate(binary, params, folder, stop_ns=6000, vref=1.2):
 
 def flat_params(folder, charge_pc=1.0, **changes):
     values = {"phase_delay_ns": 5, "sample_delay_ns": 10, "decision_delay_ns": 2, "divider_ratio": 0.15,
-              "comparator_offset_mv": 0, "divider_mohm": 1e5, "vhv_extra_cap_pf": 0, "switch_on_ohm": 400,
+              "comparator_offset_mv": 0, "vhv_load_mohm": 1e5, "vhv_extra_cap_pf": 0, "switch_on_ohm": 400,
               "switch_delay_ns": 2, "ground_ohm": 2000}
     values.update(changes)
     lines = ["# flat charge curve", "pump_a_vhv 0 20", f"pump_a_charge_pc {charge_pc} {charge_pc}",
