@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""The real-number model against the transistors: block runs give the model's parameters, then the
-transistor start-up and the model's start-up are measured alike."""
+"""Real-number model against the transistor start-up, with its parameters from block runs."""
 
 import argparse
 import os
@@ -112,6 +111,13 @@ def largest(values, what):
     return float(values.max())
 
 
+def middle(values, what):
+    values = numpy.asarray(values, dtype=float)
+    if values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise ModelError(f"no {what} measured")
+    return float(numpy.median(values))
+
+
 def delays(triggers, targets, within):
     """For each trigger, the delay to the first target after it, if that comes within 'within'."""
     triggers, targets = numpy.asarray(triggers), numpy.asarray(targets)
@@ -198,7 +204,7 @@ def pump_params(waves, vdd):
     driver = numpy.concatenate([
         delays(edge_times(time, signal(waves, f"cmd{phase}"), half), edge_times(time, signal(waves, f"ph{phase}"), half), SLOT)
         for phase in (1, 2)])
-    result["driver_delay"] = float(numpy.median(driver)) if driver.size else largest(driver, "phase driver delay")
+    result["driver_delay"] = middle(driver, "phase driver delay")
     result["vhv_end"] = float(vhv[-1])
     return result
 
@@ -228,8 +234,8 @@ def comparator_params(waves, vdd, vccd):
     falls = edge_times(time, dec, half, falling=True)
     settles = delays(slow, numpy.sort(numpy.concatenate([rises, falls])), SLOT)
     return {
-        "sample_delay": float(numpy.median(sample_delay)) if sample_delay.size else largest(sample_delay, "SAMPLE delay"),
-        "clock_delay": float(numpy.median(clock_delay)) if clock_delay.size else largest(clock_delay, "phase command delay"),
+        "sample_delay": middle(sample_delay, "SAMPLE delay"),
+        "clock_delay": middle(clock_delay, "phase command delay"),
         "decision_delay": largest(settles, "decision delay"),
         "divider_ratio": ratio,
         "comparator_offset": offset,
@@ -416,7 +422,7 @@ def run_bench():
 
     grid = numpy.arange(0.0, tran_time[-1], 10e-9)
     rows = ["time_us,vhv_tran,vhv_model"]
-    rows += [f"{t * 1e6:.4f},{a:.5f},{b:.5f}" for t, a, b in
+    rows += [f"{t * 1e6:.4f},{round(a, 5) + 0.0:.5f},{round(b, 5) + 0.0:.5f}" for t, a, b in
              zip(grid, numpy.interp(grid, tran_time, tran_vhv), numpy.interp(grid, model_time, model_vhv))]
     (folder / "startup.csv").write_text("\n".join(rows) + "\n")
 

@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// Stimulus of the whole-IP start-up for the model: clock from 0 with 1 ns edges, RST_N and EN
-// rising at the times given, PROG low. Writes VHV every trace_ns until stop_ns.
+// whole-IP start-up stimulus, PROG low
 module model_tb;
 
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, prog = 1'b0;

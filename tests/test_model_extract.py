@@ -122,6 +122,12 @@ def test_largest_delay_in_either_order():
         model.largest(model.delays([0.0], [20.0], 10.0), "delay")
 
 
+def test_median_delay_needs_a_measurement():
+    assert model.middle([3.0, 1.0, 2.0], "delay") == 2.0
+    with pytest.raises(model.ModelError):
+        model.middle([], "delay")
+
+
 def test_capacitance_of_a_ramp_with_a_resistor():
     time = numpy.arange(0, 3e-6, 1e-9)
     vhv = numpy.clip((time - 0.5e-6) * 4e6, 0, 8.0)
