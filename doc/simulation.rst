@@ -360,6 +360,16 @@ now stays low from BREAK_ON until the cleared VHV_OK has come through the synchr
 is a handshake that survives a lost cycle (rtl/hoylift_sequencer.sv). The switch closes about
 0.1 us later, since the pump is held for those cycles.
 
+The two edges came from the bridge in front of the sequencer. Its input thresholds were 0.3 and
+0.7 VCCD, and between them the bridge passes an unknown, so each rising CLK edge reached Icarus as
+0 to x and x to 1, two posedges. A 4-bit counter behind the same bridge counted 2 for each rising
+edge, and 1 with equal thresholds, and the model bench's transistor start-up took 51.5 ns from EN to
+PUMP_EN at tt_3v3_27 and ss_2v7_m40 (two clock cycles, 100 ns, in the RTL) and 101.4 ns at
+ff_3v6_125, as the time steps fell. Both thresholds are now 0.5 VCCD (spice/hoylift.spice). With
+that bridge the top run gave ok 1 at tt_3v3_27 and ss_2v7_m40, start-up 2.21 and 4.09 us, vhv_mean
+8.018 and 7.987 V (`signoff sim signoff/hoylift.toml top --corner C --samples 0 -j 1`). The ARM
+handshake stays, since it costs nothing and survives any lost cycle.
+
 **Top run crawling after a 0.2 us supply ramp.** With VDDIO and VCCD ramped over 0.2 us (RST_N at
 0.3 us, EN at 0.4 us), the top run at tt_3v3_27 had not reached 1.5 us of simulated time after 10
 minutes of CPU, and the whole run was stopped by the bench's 20-minute limit. The cause was not

@@ -3,7 +3,9 @@
 
 * sequencer boundary
 .model hoylift_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hoylift_sequencer.vvp"]
-.model hoylift_to_logic adc_bridge(in_low={0.3*vccd} in_high={0.7*vccd} rise_delay=10p fall_delay=10p)
+* one threshold: a band between in_low and in_high passes an unknown, and Icarus takes 0-x-1 as two
+* rising edges of the clock
+.model hoylift_to_logic adc_bridge(in_low={0.5*vccd} in_high={0.5*vccd} rise_delay=10p fall_delay=10p)
 .model hoylift_to_cells dac_bridge(out_low=0 out_high={vccd} t_rise=100p t_fall=100p)
 
 .subckt hoylift VDDIO VSS VCCD CLK RST_N EN PROG READY FAULT VREF VHV VOUT
