@@ -7,7 +7,7 @@ PYTHON ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/hoylift_sequencer.vvp
 
-.PHONY: all build sim mc stress test deps unit signoff clean core layouts pictures
+.PHONY: all build sim mc stress test deps unit signoff clean core layouts pictures rtl logic
 
 all: build
 
@@ -44,6 +44,12 @@ signoff: $(LAYOUTS)
 $(SEQUENCER): rtl/hoylift_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+rtl: $(SEQUENCER)
+
+# the sequencer's testbench with its reset test, then its OpenROAD flow and timing
+logic: $(SEQUENCER)
+	signoff sim $(CONFIG) seq flow --corner tt_3v3_27 --samples 0 -j 1
 
 sim: build
 	signoff sim $(CONFIG) top --corner $(CORNER) --samples 0 -j 1

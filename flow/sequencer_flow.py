@@ -64,6 +64,16 @@ def route_violations(metrics_path, drc_path):
     return drc, antenna
 
 
+def die_area(metrics_path):
+    try:
+        area = json.loads(Path(metrics_path).read_text())["finish__design__die__area"]
+    except (OSError, ValueError, KeyError) as error:
+        raise FlowError(f"no die area in {metrics_path}: {error}") from None
+    if not isinstance(area, (int, float)) or isinstance(area, bool) or area <= 0:
+        raise FlowError(f"die area in {metrics_path} is {area!r}")
+    return float(area)
+
+
 def run(command, log, env=None):
     with open(log, "w") as output:
         result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=env)
@@ -90,6 +100,8 @@ def main():
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     drc, antenna = route_violations(logs / "5_2_route.json", reports / "5_route_drc.rpt")
 
+    die = die_area(logs / "6_report.json")
+
     timing = {}
     for corner, library in CORNERS.items():
         env = dict(os.environ,
@@ -111,6 +123,7 @@ def main():
         print(f"slack_{corner}_ns = {worst_slack(figures):.3f}")
     print(f"cells = {int(timing['ss']['cells'])}")
     print(f"area_um2 = {timing['ss']['area_um2']:.1f}")
+    print(f"die_area_um2 = {die:.1f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 

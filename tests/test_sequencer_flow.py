@@ -105,3 +105,17 @@ def test_route_missing_report_fails(tmp_path):
     drc_path.unlink()
     with pytest.raises(flow.FlowError):
         flow.route_violations(metrics, drc_path)
+
+
+def test_die_area(tmp_path):
+    report = tmp_path / "6_report.json"
+    report.write_text(json.dumps({"finish__design__die__area": 4716.26}))
+    assert flow.die_area(report) == 4716.26
+
+
+@pytest.mark.parametrize("text", ['{"finish__design__core__area": 4143.97}', '{"finish__design__die__area": 0}', "garbled"])
+def test_die_area_missing_or_garbled_fails(tmp_path, text):
+    report = tmp_path / "6_report.json"
+    report.write_text(text)
+    with pytest.raises(flow.FlowError):
+        flow.die_area(report)
