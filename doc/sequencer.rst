@@ -141,18 +141,19 @@ of input delay so that the flow buffers it for hold. Outputs are given 0 to 10 n
 
 flow/sequencer_flow.py runs the flow from a clean folder, reads the detailed router's DRC and
 antenna counts (and checks the DRC count against the router's report), then times the routed
-netlist with its extracted SPEF in OpenSTA (flow/sta.tcl) at each corner with a 5 % derate, early
-and late. The slack of a corner is the worse of its setup and hold slacks, recovery and removal of
-the reset included. Any failed step, or a report that is missing or cannot be read, stops it with
-a non-zero exit.
+netlist with its extracted SPEF in OpenSTA (flow/sta.tcl) with a 5 % derate, early and late. Each
+corner is timed with two Liberty views at the ends of the temperature range, ss_100C_1v60 and
+ss_n40C_1v60 for the slow corner, ff_n40C_1v95 and ff_100C_1v95 for the fast one. The slack of a
+corner is the worst setup or hold slack of its two views, recovery and removal of the reset
+included. Any failed step, or a report that is missing or cannot be read, stops it with a non-zero
+exit.
 
 Results
 -------
 
 Figures from `make logic`, that is
 `signoff sim signoff/hoylift.toml seq flow --corner tt_3v3_27 --samples 0 -j 1`, on this
-machine. The die area is from a later run of `python3 flow/sequencer_flow.py` alone, which gave
-the same slacks and counts.
+machine. A run of `python3 flow/sequencer_flow.py` alone gave the same flow figures.
 
 ====================== =============
 figure                 value
@@ -163,20 +164,27 @@ reset_checks           182
 reset_unknown_outputs  0
 start_up_us (model)    5.53
 route_violations       0
-setup slack, ss        37.332 ns
-hold slack, ss         0.820 ns
-slack_ss_ns            0.820
-setup slack, ff        38.937 ns
-hold slack, ff         0.087 ns
-slack_ff_ns            0.087
-cells                  143
-cell area              1721.7 um2
+cells                  144
+cell area              1672.9 um2
 die area               4716.3 um2
+slack_ss_ns            0.826
+slack_ff_ns            0.095
 ====================== =============
 
-The cell count leaves out tap and fill cells. The 143 cells hold 32 flip-flops. The start-up time
-is the model's with the provisional parameter file, not a transistor figure. The testbench takes
-about 1.3 s of CPU and the flow about 90 s (the script's cpu_s, 89 to 106 s over four runs).
+=============== ================ ===============
+Liberty view    setup slack (ns) hold slack (ns)
+=============== ================ ===============
+ss_100C_1v60    36.228           0.826
+ss_n40C_1v60    36.057           0.832
+ff_n40C_1v95    38.399           0.095
+ff_100C_1v95    38.410           0.104
+=============== ================ ===============
+
+The cell count leaves out tap and fill cells. Of the 144 cells, 32 are flip-flops and 27 are delay
+cells that the flow added for hold on the input paths, since the inputs carry no minimum delay.
+The start-up time is the model's with the provisional parameter file, not a transistor figure. The
+testbench takes about 1.3 s of CPU and the flow about 100 s (the script's cpu_s, 89 to 106 s over
+six runs).
 
 The planted fault tests/faults/ready_before_sync.patch takes READY from VHV_OK ahead of its
 synchroniser. On a scratch copy with the patch applied (`make rtl`, then the seq bench) the

@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "hoylift_sequencer"
 PLATFORM = "sky130hd"
-CORNERS = {"ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
+# the flow repairs at the first view of each corner; the second covers the other end of -40 to 125 C
+CORNERS = {"ss": ("ss_100C_1v60", "ss_n40C_1v60"), "ff": ("ff_n40C_1v95", "ff_100C_1v95")}
 STA_FIGURES = ("setup_slack_ns", "hold_slack_ns", "cells", "area_um2")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
@@ -37,6 +38,10 @@ def read_figures(text, names):
 
 def worst_slack(figures):
     return min(figures["setup_slack_ns"], figures["hold_slack_ns"])
+
+
+def corner_slack(views):
+    return min(worst_slack(figures) for figures in views)
 
 
 def count_drc_report(text):
@@ -88,7 +93,7 @@ def main():
         raise FlowError("FLOW_HOME and PDK_ROOT must be set")
     liberty_dir = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
-    # the flow's own make rules miss a changed RTL, so every run starts clean
+    # the stock make rules do not follow a changed config.mk, so every run starts clean
     work = Path.cwd() / "build" / "flow"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
@@ -103,26 +108,28 @@ def main():
     die = die_area(logs / "6_report.json")
 
     timing = {}
-    for corner, library in CORNERS.items():
+    for library in (library for views in CORNERS.values() for library in views):
         env = dict(os.environ,
                    STA_LIBERTY=str(liberty_dir / f"sky130_fd_sc_hd__{library}.lib"),
                    STA_NETLIST=str(results / "6_final.v"),
                    STA_SPEF=str(results / "6_final.spef"),
                    STA_SDC=str(ROOT / "flow" / "hoylift_sequencer.sdc"))
-        log = work / f"sta_{corner}.log"
+        log = work / f"sta_{library}.log"
         run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "sta.tcl")], log, env)
-        timing[corner] = read_figures(log.read_text(), STA_FIGURES)
+        timing[library] = read_figures(log.read_text(), STA_FIGURES)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"drc_violations = {drc}")
     print(f"antenna_violations = {antenna}")
     print(f"route_violations = {drc + antenna}")
-    for corner, figures in timing.items():
-        print(f"setup_{corner}_ns = {figures['setup_slack_ns']:.3f}")
-        print(f"hold_{corner}_ns = {figures['hold_slack_ns']:.3f}")
-        print(f"slack_{corner}_ns = {worst_slack(figures):.3f}")
-    print(f"cells = {int(timing['ss']['cells'])}")
-    print(f"area_um2 = {timing['ss']['area_um2']:.1f}")
+    for library, figures in timing.items():
+        print(f"setup_{library}_ns = {figures['setup_slack_ns']:.3f}")
+        print(f"hold_{library}_ns = {figures['hold_slack_ns']:.3f}")
+    for corner, views in CORNERS.items():
+        print(f"slack_{corner}_ns = {corner_slack(timing[library] for library in views):.3f}")
+    first = timing[CORNERS["ss"][0]]
+    print(f"cells = {int(first['cells'])}")
+    print(f"area_um2 = {first['area_um2']:.1f}")
     print(f"die_area_um2 = {die:.1f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 

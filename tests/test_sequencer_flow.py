@@ -63,6 +63,13 @@ def test_worst_slack_in_both_orders(setup, hold, worst):
     assert flow.worst_slack({"setup_slack_ns": setup, "hold_slack_ns": hold}) == worst
 
 
+def test_corner_slack_is_the_worst_view_in_both_orders():
+    hot = {"setup_slack_ns": 37.3, "hold_slack_ns": 0.82}
+    cold = {"setup_slack_ns": 36.9, "hold_slack_ns": 0.41}
+    assert flow.corner_slack([hot, cold]) == 0.41
+    assert flow.corner_slack([cold, hot]) == 0.41
+
+
 def test_drc_report_count():
     assert flow.count_drc_report(DRC_REPORT) == 2
     assert flow.count_drc_report("") == 0
