@@ -47,7 +47,7 @@ $(SEQUENCER): rtl/hoylift_sequencer.sv
 
 rtl: $(SEQUENCER)
 
-# the sequencer's testbench with its reset test, then its OpenROAD flow and timing
+# sequencer testbench and flow
 logic: $(SEQUENCER)
 	signoff sim $(CONFIG) seq flow --corner tt_3v3_27 --samples 0 -j 1
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""The sequencer through the stock OpenROAD flow, then OpenSTA at the slow and fast corners."""
-
 import json
 import os
 import re

@@ -85,7 +85,7 @@ module hoylift_tb;
 
   initial for (int k = 0; k < 13; k++) allowed[TRANSITIONS[6*k+5 -: 3]][TRANSITIONS[6*k+2 -: 3]] = 1;
 
-  // every cycle, 1 ns after the edge: outputs known and as the table says, transitions legal
+  // checks 1 ns after every rising edge
   logic [2:0] last_state = RESET;
   logic [2:0] ok_history = 3'b000;
   bit reset_since_last = 0;
@@ -118,7 +118,7 @@ module hoylift_tb;
     reset_since_last = 0;
   end
 
-  // stimulus helpers: inputs change at the falling edge, away from the synchronisers' sampling edge
+  // inputs change at the falling edge
   task automatic cycles(input int count);
     repeat (count) @(negedge clk);
   endtask
@@ -133,7 +133,7 @@ module hoylift_tb;
     prog = value;
   endtask
 
-  // the number of rising edges until the state is reached, or -1 after the limit
+  // rising edges to a state, -1 past the limit
   task automatic edges_to(input logic [2:0] target, input int limit, output int count);
     count = -1;
     for (int k = 1; k <= limit; k++) begin
@@ -158,7 +158,7 @@ module hoylift_tb;
     check(count == edges, $sformatf("%s after exactly %0d edges (%s), took %0d", state_name(target), edges, why, count));
   endtask
 
-  // every output known and low while RST_N is low
+  // outputs in reset
   task automatic outputs_in_reset(input string where);
     logic [5:0] outputs;
     outputs = {pump_en, sw_on, sw_gnd, arm, ready, fault};
@@ -169,7 +169,7 @@ module hoylift_tb;
     check(outputs === 6'b0, $sformatf("RST_N %s: outputs %b, all low", where, outputs));
   endtask
 
-  // SW_GND rises with OFF, after the reset synchroniser and one cycle
+  // release to OFF
   task automatic release_reset;
     int count;
     @(negedge clk);
@@ -182,7 +182,7 @@ module hoylift_tb;
     check(sw_gnd === 1'b1, "SW_GND high in OFF after the reset");
   endtask
 
-  // RST_N at a quarter period into the current state, held for three cycles
+  // reset a quarter cycle into the state
   task automatic reset_test(input string where);
     logic [2:0] entered;
     #(PERIOD_NS / 4 - 1);
@@ -204,7 +204,7 @@ module hoylift_tb;
     check(count > 0, $sformatf("reached %s", state_name(target)));
   endtask
 
-  // ready from OFF with the loop running; returns with the state IDLE and VHV regulated
+  // start-up from OFF to IDLE
   task automatic start_up(output real microseconds);
     realtime started;
     int count;
@@ -224,7 +224,7 @@ module hoylift_tb;
     wait_in(OFF, 8);
   endtask
 
-  // let VHV fall below the threshold after a shut-down, so the next start is a fresh one
+  // discharge after a shut-down
   task automatic discharge;
     while (vhv > 0.5) cycles(20);
   endtask
@@ -258,7 +258,7 @@ module hoylift_tb;
     else check(vout < 0.05, $sformatf("VOUT %.3f V grounded", vout));
   endtask
 
-  // one high decision forced into the slot that the comparator decides next
+  // one forced high decision
   task automatic isolated_high;
     @(posedge dut.sample);
     force dut.comparator.decision = 1'b1;
@@ -283,7 +283,7 @@ module hoylift_tb;
 
     real charge;
 
-    // power-on with RST_N falling at time 0, before any clock edge
+    // power-on reset before the first edge
     rst_n = 1'b0;
     #1;
     outputs_in_reset("at power-on");
@@ -317,7 +317,7 @@ module hoylift_tb;
     cycles(20);
     check(vout < 0.1, $sformatf("VOUT %.3f V grounded after the closing", vout));
 
-    // a pulse between two sampling edges is never seen
+    // PROG between sampling edges
     case_name = "prog_short";
     while (ready !== 1'b1) @(negedge clk);
     @(negedge clk);
@@ -326,7 +326,7 @@ module hoylift_tb;
     cycles(10);
     check(state == IDLE && sw_gnd === 1'b1, "PROG pulse of 10 ns between edges ignored");
 
-    // one sampling edge gives a whole closing of one cycle
+    // one-cycle PROG
     set_prog(1'b1);
     set_prog(1'b0);
     expect_after(BREAK_ON, SYNC_EDGES - 1, "one-cycle PROG");
@@ -334,7 +334,7 @@ module hoylift_tb;
     expect_after(BREAK_OFF, 1, "PROG already low");
     expect_after(IDLE, 1, "BREAK_OFF to IDLE");
 
-    // PROG held while READY is low waits in IDLE for a fresh VHV_OK
+    // PROG held while READY is low
     case_name = "prog_waits_for_ready";
     set_prog(1'b1);
     cycles(2);
@@ -385,7 +385,7 @@ module hoylift_tb;
     cycles(10);
     check(state == OFF && sw_gnd === 1'b1, "OFF stays OFF with EN low");
 
-    // VHV_OK stuck low: the loop regulates but the sequencer times out
+    // timeout with VHV_OK stuck low
     case_name = "timeout";
     discharge;
     force dut.vhv_ok = 1'b0;
@@ -404,7 +404,7 @@ module hoylift_tb;
     expect_after(OFF, SYNC_EDGES, "EN low in TIMEOUT");
     check(fault === 1'b0, "FAULT cleared in OFF");
 
-    // VREF absent: every decision high, no pump event, no READY, then the timeout
+    // VREF absent
     case_name = "vref_absent";
     discharge;
     vref = 0.0;
@@ -418,7 +418,7 @@ module hoylift_tb;
     shut_down;
     vref = 1.2;
 
-    // a high decision first after ARM rises does not count; one after a low one does, once
+    // isolated high decisions
     case_name = "isolated_high_first";
     set_en(1'b1);
     @(posedge arm);
@@ -493,7 +493,7 @@ module hoylift_tb;
     shut_down;
     cycles(3);
 
-    // coverage of the state table
+    // state table coverage
     case_name = "coverage";
     for (int from = 0; from < 8; from++)
       for (int to = 0; to < 8; to++)
@@ -510,7 +510,7 @@ module hoylift_tb;
     $finish;
   end
 
-  // a stuck case ends the run without the closing figures
+  // time limit
   initial begin
     #5_000_000;
     $display("FAIL run did not finish in 5 ms");

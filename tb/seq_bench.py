@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Builds and runs the sequencer's testbench around the real-number model in Icarus."""
-
 import os
 import re
 import subprocess
