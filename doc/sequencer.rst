@@ -57,11 +57,11 @@ EN, PROG and VHV_OK each pass two flip-flops before the state logic sees them, a
 RST_N passes two more. An input change is therefore acted on at the third rising edge after it
 (100 to 150 ns), and SW_GND rises at the third rising edge after RST_N is released. A PROG pulse
 that falls between two rising edges is never seen, and a PROG pulse that spans one rising edge
-gives a complete closing with one cycle in ON.
+with READY high gives a complete closing with one cycle in ON.
 
 RST_N is applied and released asynchronously. Until the release has passed its two flip-flops,
-every other register's input equals its reset value, so only the first stages of the synchronisers
-can change at the first edges after the release. A release close to a clock edge therefore does no
+the state, the counter and the outputs keep inputs equal to their reset values, so only the
+synchronisers themselves can change at the first edges after the release. A release close to a clock edge therefore does no
 harm, and the recovery and removal checks of the flow are met in any case (Flow).
 
 ARM handshake
