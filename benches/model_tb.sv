@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// Stimulus of the whole-IP start-up for the model: clock from 0 with 1 ns edges, RST_N and EN
-// rising at the times given, PROG low. Writes VHV every trace_ns until stop_ns.
+// whole-IP start-up stimulus, PROG low
 module model_tb;
 
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, prog = 1'b0;
@@ -12,6 +11,8 @@ module model_tb;
   int trace;
 
   hoylift_model dut (.clk, .rst_n, .en, .prog, .vref, .ready, .fault, .vhv, .vout);
+
+  always @(posedge dut.pump_en) $display("pump_en_ns = %.3f", $realtime);
 
   // edges are taken at their midpoints
   always begin
@@ -35,7 +36,8 @@ module model_tb;
         #(rst_ns + 0.5) rst_n = 1'b1;
       end
       begin
-        #(en_ns + 0.5) en = 1'b1;
+        // EN meets a clock edge at the pins, and the transistor run takes it at that edge
+        #(en_ns + 0.499) en = 1'b1;
       end
     join_none
     while ($realtime <= stop_ns) begin
