@@ -77,7 +77,7 @@ second closing never starts on a VHV that has not recovered.
 
 Note that the sequencer trusts VHV_OK as it comes. The comparator sets VHV_OK on the first high
 decision that follows a low one, so a single false high decision during the ramp raises READY with
-VHV far below regulation (case isolated_high_ramp below, READY at VHV 1.46 V).
+VHV far below regulation (case isolated_high_ramp below, READY at VHV 2.75 V).
 
 Testbench
 ---------
@@ -158,11 +158,11 @@ machine. A run of `python3 flow/sequencer_flow.py` alone gave the same flow figu
 ====================== =============
 figure                 value
 ====================== =============
-checks                 25794
+checks                 25984
 failures               0
 reset_checks           182
 reset_unknown_outputs  0
-start_up_us (model)    5.53
+start_up_us (model)    2.53
 route_violations       0
 cells                  144
 cell area              1672.9 um2
@@ -182,9 +182,9 @@ ff_100C_1v95    38.410           0.104
 
 The cell count leaves out tap and fill cells. Of the 144 cells, 32 are flip-flops and 27 are delay
 cells that the flow added for hold on the input paths, since the inputs carry no minimum delay.
-The start-up time is the model's with the provisional parameter file, not a transistor figure. The
-testbench takes about 1.3 s of CPU and the flow about 100 s (the script's cpu_s, 89 to 106 s over
-six runs).
+The start-up time is the model's, with the parameters of the model bench at tt_3v3_27, not a
+transistor figure. The testbench takes about 1.3 s of CPU and the flow about 100 s (the script's
+cpu_s, 82 to 106 s over seven runs).
 
 The planted fault tests/faults/ready_before_sync.patch takes READY from VHV_OK ahead of its
 synchroniser. On a scratch copy with the patch applied (`make rtl`, then the seq bench) the
@@ -199,5 +199,5 @@ None of the RTL was changed here. The testbench and the flow found no fault in i
 Not run
 -------
 
-The testbench runs the model with the provisional parameter file only. No gate-level simulation of
+The testbench runs the model with the tt_3v3_27 parameter file only. No gate-level simulation of
 the routed netlist was run, and the flow's GDS was not checked by signoff's DRC or LVS.
