@@ -67,8 +67,8 @@ Findings of the first review
      - serious
      - Reset clears SW_ON and PUMP_EN and holds SW_GND low; SW_GND returns only after the reset
        release has passed its synchroniser.
-     - stress (RST_N pulse in ON) at three corners; the sequencer's bench is not built yet
-     - logic built and run in the stress sequence; bench open
+     - stress (RST_N pulse in ON) at three corners; seq cases reset_on and reset in every state
+     - met: seq failures 0, reset_unknown_outputs 0
    * - R7
      - The shifter's latch powers up with the switch on.
      - minor
@@ -85,13 +85,15 @@ Findings of the first review
      - With VREF absent every decision is high and READY rose with VHV at 0 V.
      - minor
      - VHV_OK is set only by a high decision that follows a low one.
-     - comparator bench with VREF at 0 V; top with VREF at 0 is not run yet
-     - met on the block; whole-IP case open
+     - comparator bench with VREF at 0 V; seq vref_absent (the model, FAULT after 512 cycles); top
+       with VREF at 0 is not run
+     - met on the block and the model; not run on the whole IP
    * - R10
      - A single high decision is missed by the synchroniser.
      - minor
      - VHV_OK is sticky until ARM falls; ARM stays low until the cleared flag has been seen.
-     - comparator and clock_comparator vhv_ok_ok; top ok at three corners
+     - comparator and clock_comparator vhv_ok_ok; top ok at three corners; seq isolated_high_first
+       and isolated_high_ramp
      - met
    * - R11
      - The middle node of a series MIM pair has no DC path.
@@ -135,8 +137,8 @@ Cases of the second reading
        the switch time.
      - ARM falls in BREAK_ON and clears VHV_OK; READY stays low until a fresh VHV_OK has come
        through the synchroniser; IDLE leaves to BREAK_ON only with READY high.
-     - RTL; top ok at three corners; the sequencer's bench is not built yet
-     - fixed in logic (ARM now a handshake), bench open
+     - RTL; top ok at three corners; seq prog_long, prog_short and prog_waits_for_ready
+     - fixed (ARM a handshake); seq failures 0
    * - C4
      - The shifter's start-up capacitor on VBIAS disturbed the feedback tap at each switch
        transition.
@@ -223,7 +225,9 @@ row says otherwise.
      - With a 5 ns largest step top ended with READY low.
      - serious
      - The cause was in the logic boundary: the co-simulated sequencer took two clock edges 10 ps
-       apart and lost the one-cycle clear of VHV_OK. ARM is now a handshake (first cut's fix).
+       apart and lost the one-cycle clear of VHV_OK. ARM is now a handshake (first cut's fix). The
+       two edges came from the bridge into the sequencer, which passed an unknown between its two
+       thresholds (E1); it now has one threshold.
      - top at tt_3v3_27 with 2 ns and 5 ns largest steps
      - fixed: both ok 1, vhv_mean 7.969 and 7.970 V, startup 2.208 us both (schematic core)
    * - D7
@@ -260,4 +264,43 @@ row says otherwise.
      - serious
      - Windows follow READY and VOUT; the run ends when the last one closes.
      - tests/test_top_bench.py (9 us start-up, 2.8 us switch)
+     - fixed
+
+Found while building the model and the sequencer's testbench
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - E1
+     - The bridge into the sequencer passed an unknown between its thresholds (0.3 and 0.7 VCCD),
+       and Icarus took 0 to x to 1 as two rising edges. EN to PUMP_EN took 51.5 ns instead of two
+       cycles in the model bench's transistor start-up at tt_3v3_27, and the 512-cycle timeout
+       would have come after 12.8 us.
+     - serious
+     - One threshold, 0.5 VCCD (spice/hoylift.spice).
+     - model bench (transistor start-up); top at three corners
+     - fixed
+   * - E2
+     - A single false high decision during the ramp raises READY with VHV far below regulation
+       (the model, READY at VHV 2.75 V).
+     - minor
+     - None. A high decision after a low one is trusted by design (R10). At that VHV the divider
+       tap is about 0.8 V under VREF, far beyond the comparator's offset and kickback of a few mV.
+     - seq isolated_high_ramp (records the behaviour)
+     - accepted
+   * - E3
+     - A model whose pump curve is taken at held VHV levels starts 24 to 33 % too fast, because the
+       inner stages lag during a start-up.
+     - minor
+     - The curve is taken from a start-up ramp of both branches with the IP's own loads on VHV
+       (doc/model.rst).
+     - model_agreement
      - fixed
