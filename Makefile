@@ -7,7 +7,7 @@ PYTHON ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/hoylift_sequencer.vvp
 
-.PHONY: all build sim mc stress test deps unit signoff clean core layouts pictures
+.PHONY: all build sim mc stress test deps unit signoff clean core layouts pictures datasheet datasheet_runs
 
 all: build
 
@@ -79,6 +79,29 @@ core: build $(CORE_CELLS:%=build/layout/%.gds)
 	  signoff run signoff/$$cell.toml || exit 1; \
 	done
 	$(CORE_SIM)
+
+# datasheet: fresh runs of everything its tables and plots read, each in a folder of its own under
+# build/datasheet, then the tables and plots in doc/. Not part of CI. A run that fails is reported
+# by make and goes on, so that the tables show what is missing.
+DATASHEET := build/datasheet
+SIGNOFF_CORNERS := tt_3v3_27,ss_2v7_m40,ff_3v6_125
+DATASHEET_JOBS ?= 2
+
+datasheet_runs: build $(LAYOUTS)
+	-signoff sim $(CONFIG) top --corner $(SIGNOFF_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/top
+	-signoff sim $(CONFIG) stress --corner $(SIGNOFF_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/stress
+	-signoff sim $(CONFIG) leak --corner $(SIGNOFF_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/leak
+	-signoff sim $(CONFIG) pump_dc --corner $(SIGNOFF_CORNERS) --at temp=125 --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/pump_dc
+	@if grep -q '^name = "model"' $(CONFIG); then \
+	  signoff sim $(CONFIG) model --corner tt_3v3_27 --samples 0 -j 1 --out $(DATASHEET)/model; \
+	else \
+	  echo "datasheet: $(CONFIG) has no model bench, so the model plot and rows stay open"; \
+	fi
+	-signoff sim $(CONFIG) top --corner ss_2v7_m40 --samples 30 -j $(DATASHEET_JOBS) --out $(DATASHEET)/mismatch
+
+datasheet: datasheet_runs
+	$(PYTHON) doc/datasheet_tables.py $(DATASHEET) doc/datasheet_figures.rst
+	$(PYTHON) doc/plots.py $(DATASHEET) doc
 
 clean:
 	rm -rf build

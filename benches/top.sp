@@ -163,5 +163,42 @@ if open_done & closed_done
   let ripple_pp = max(ripple_open, ripple_closed)
   echo "ripple_pp = $&ripple_pp"
 end
+
+* waveform tables for the datasheet, written after every figure
+* The run is interpolated onto a 10 ns grid (top_waves.txt) and the closed window onto a 0.5 ns grid
+* (top_window.txt) in a plot of their own, to keep the files small without touching the measures.
+let wave_points = floor(t_end / 10n) + 1
+set wave_points = "$&wave_points"
+let window_points = 0
+let window_from = 0
+if closed_done
+  let window_points = floor(closed_length / 0.5n) + 1
+  let window_from = closed_from
+end
+set window_points = "$&window_points"
+set window_from = "$&window_from"
+set run_plot = $curplot
+set wr_singlescale
+set wr_vecnames
+setplot new
+let time = vector($wave_points) * 10n
+settype time time
+setscale time
+let vhv = interpolate({$run_plot}.v(vhv))
+let vout = interpolate({$run_plot}.v(vout))
+let en = interpolate({$run_plot}.v(en))
+let prog = interpolate({$run_plot}.v(prog))
+let ready = interpolate({$run_plot}.v(ready))
+wrdata top_waves.txt vhv vout en prog ready
+if $window_points > 0
+  setplot new
+  let time = $window_from + vector($window_points) * 0.5n
+  settype time time
+  setscale time
+  let vhv = interpolate({$run_plot}.v(vhv))
+  let vout = interpolate({$run_plot}.v(vout))
+  wrdata top_window.txt vhv vout
+end
+setplot $run_plot
 .endc
 .end
