@@ -172,7 +172,7 @@ set wave_points = "$&wave_points"
 let window_points = 0
 let window_from = 0
 if closed_done
-  let window_points = floor(closed_length / 0.5n) + 1
+  let window_points = floor(closed_length / 0.5n + 0.5) + 1
   let window_from = closed_from
 end
 set window_points = "$&window_points"

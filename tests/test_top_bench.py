@@ -194,3 +194,36 @@ def test_ready_never_rising_opens_no_window(tmp_path):
     assert values["t_startup_us"] == pytest.approx(3.8, abs=0.01)
     assert values["sw_vsg_early_max"] == pytest.approx(0.1, abs=0.005)
     assert measured(log, "prog_max") == pytest.approx(0, abs=1e-3)
+
+
+def read_wave_table(path):
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def test_wave_tables_follow_the_nodes(tmp_path):
+    scenario = Scenario()
+    run_top_measures(tmp_path, scenario)
+    waves = read_wave_table(tmp_path / "top_waves.txt")
+    assert list(waves) == ["time", "vhv", "vout", "en", "prog", "ready"]
+    assert waves["time"][1] - waves["time"][0] == pytest.approx(10e-9, rel=1e-6)
+    # halfway up the start-up ramp, and EN high after its edge
+    index = round((scenario.t_en + scenario.t_full) / 2 / 10e-9)
+    assert waves["vhv"][index] == pytest.approx(4.0 * (waves["time"][index] - scenario.t_en) / ((scenario.t_full - scenario.t_en) / 2), abs=1e-3)
+    assert waves["en"][index] == pytest.approx(1.8, abs=1e-6)
+    assert max(waves["prog"]) > 1.7
+    # the closed window, at its own finer grid, holds the closed triangle
+    window = read_wave_table(tmp_path / "top_window.txt")
+    assert list(window) == ["time", "vhv", "vout"]
+    assert window["time"][0] == pytest.approx(scenario.closed_window[0], abs=1e-12)
+    assert window["time"][-1] == pytest.approx(scenario.closed_window[1], abs=1e-12)
+    assert len(window["time"]) == round(PARAMS["closed_length"] / 0.5e-9) + 1
+    assert max(window["vhv"]) - min(window["vhv"]) == pytest.approx(scenario.closed_pp, abs=1e-3)
+
+
+def test_no_window_table_without_a_closed_window(tmp_path):
+    run_top_measures(tmp_path, Scenario(output=False))
+    assert (tmp_path / "top_waves.txt").is_file()
+    assert not (tmp_path / "top_window.txt").exists()
