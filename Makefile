@@ -82,26 +82,43 @@ core: build $(CORE_CELLS:%=build/layout/%.gds)
 
 # datasheet: fresh runs of everything its tables and plots read, each in a folder of its own under
 # build/datasheet, then the tables and plots in doc/. Not part of CI. A run that fails is reported
-# by make and goes on, so that the tables show what is missing.
+# by make and the next one goes on, so that the tables show what is missing.
 DATASHEET := build/datasheet
+DATASHEET_CELLS := phase_driver pump_branch
 SIGNOFF_CORNERS := tt_3v3_27,ss_2v7_m40,ff_3v6_125
 DATASHEET_JOBS ?= 2
+HAS_MODEL := $(shell grep -q '^name = "model"' $(CONFIG) && echo yes)
+
+# each run keeps its command and the commit it ran at beside its folder, for the tables and plots to name
+define datasheet_run
+	echo "signoff sim $(CONFIG) $(2)" > $(DATASHEET)/$(1).command
+	git describe --always --dirty > $(DATASHEET)/$(1).commit
+	-signoff sim $(CONFIG) $(2) --out $(DATASHEET)/$(1) > $(DATASHEET)/$(1).log 2>&1; status=$$?; cat $(DATASHEET)/$(1).log; exit $$status
+endef
 
 datasheet_runs: build $(LAYOUTS)
-	-signoff sim $(CONFIG) top --corner $(SIGNOFF_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/top
-	-signoff sim $(CONFIG) stress --corner $(SIGNOFF_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/stress
-	-signoff sim $(CONFIG) leak --corner $(SIGNOFF_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/leak
-	-signoff sim $(CONFIG) pump_dc --corner $(SIGNOFF_CORNERS) --at temp=125 --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/pump_dc
-	@if grep -q '^name = "model"' $(CONFIG); then \
-	  signoff sim $(CONFIG) model --corner tt_3v3_27 --samples 0 -j 1 --out $(DATASHEET)/model; \
-	else \
-	  echo "datasheet: $(CONFIG) has no model bench, so the model plot and rows stay open"; \
-	fi
-	-signoff sim $(CONFIG) top --corner ss_2v7_m40 --samples 30 -j $(DATASHEET_JOBS) --out $(DATASHEET)/mismatch
+	@mkdir -p $(DATASHEET)
+	$(call datasheet_run,top,top --corner $(SIGNOFF_CORNERS) --samples 0 -j $(DATASHEET_JOBS))
+	$(call datasheet_run,stress,stress --corner $(SIGNOFF_CORNERS) --samples 0 -j $(DATASHEET_JOBS))
+	$(call datasheet_run,leak,leak --corner $(SIGNOFF_CORNERS) --samples 0 -j $(DATASHEET_JOBS))
+	$(call datasheet_run,pump_dc,pump_dc --corner $(SIGNOFF_CORNERS) --at temp=125 --samples 0 -j $(DATASHEET_JOBS))
+ifeq ($(HAS_MODEL),yes)
+	$(call datasheet_run,model,model --corner tt_3v3_27 --samples 0 -j 1)
+else
+	@echo "datasheet: $(CONFIG) has no model bench, so the model plot and its rows stay open"
+endif
+	$(call datasheet_run,mismatch,top --corner ss_2v7_m40 --samples 30 -j $(DATASHEET_JOBS))
+	@for cell in $(DATASHEET_CELLS); do \
+	  echo "signoff run signoff/$$cell.toml --only drc,lvs" > $(DATASHEET)/layout_$$cell.command; \
+	  git describe --always --dirty > $(DATASHEET)/layout_$$cell.commit; \
+	  echo "signoff run signoff/$$cell.toml --only drc,lvs"; \
+	  signoff run signoff/$$cell.toml --only drc,lvs > $(DATASHEET)/layout_$$cell.log 2>&1; \
+	  tail -1 $(DATASHEET)/layout_$$cell.log; \
+	done
 
 datasheet: datasheet_runs
 	$(PYTHON) doc/datasheet_tables.py $(DATASHEET) doc/datasheet_figures.rst
-	$(PYTHON) doc/plots.py $(DATASHEET) doc
+	$(PYTHON) doc/plots.py $(DATASHEET) doc $(if $(HAS_MODEL),--model)
 
 clean:
 	rm -rf build
