@@ -10,13 +10,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-from plots import CORNERS, PlotError, Run, read_values, sample_number
+from plots import CORNERS, PlotError, Run, printed_figures, read_values, sample_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "hoylift.toml"
 PENDING = ROOT / "signoff" / "pending"
 CORE = ("phase_driver", "pump_branch")
-FIGURE_LINE = re.compile(r"(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 STRESS_WORST = re.compile(r"# (\w+) ([-\d.]+) V (?:set by|at) (\S+) at ([-\d.]+) us")
 
 # figures of the benches beside the rows, for the sections on regulation, stress and leakage
@@ -104,21 +103,6 @@ def read_statuses(path):
     return statuses
 
 
-def printed_figures(log):
-    """{name: value} of the lines "name = number" in a bench's log; a name printed twice must agree."""
-    if not log.is_file():
-        raise PlotError(f"{log} is missing")
-    found = {}
-    for line in log.read_text(errors="replace").split("\n"):
-        match = FIGURE_LINE.fullmatch(line.strip())
-        if match:
-            value = float(match[2])
-            if match[1] in found and abs(found[match[1]] - value) > 1e-6 * max(1.0, abs(value)):
-                raise PlotError(f"{log}: {match[1]} printed as {found[match[1]]} and {value}")
-            found[match[1]] = value
-    return found
-
-
 def number(value, unit="V"):
     if not unit and value == int(value):
         return str(int(value))
@@ -171,32 +155,15 @@ def corner_figures(run, row):
     return {corner: " / ".join(texts) for corner, texts in shown.items()}
 
 
-def sample_logs(run):
-    """{sample: log} of the sample runs of a mismatch run."""
-    logs = {}
-    for folder in (run.folder / "spec" / run.bench).iterdir():
-        match = re.search(r"sample_?(\d+)$", folder.name)
-        if match:
-            logs[int(match[1])] = folder / "run.log"
-    if not logs:
-        raise PlotError(f"{run.folder} holds no sample runs")
-    return logs
-
-
 def samples_column(runs, row, samples):
-    """Figures over the mismatch samples, from the samples with a figure of the mismatch row."""
+    """Figures over the mismatch samples that ran to their end."""
     run = runs.get("mismatch", "top")
     if run is None or row.bench != "top":
         return ""
-    good = {sample_number(where): value for where, value in read_values(run.values, "mismatch") if "sample" in where}
-    if row.samples:
-        values = list(good.values())
-    else:
-        logs = sample_logs(run)
-        values = [figure for sample in good if (figure := printed_figures(logs[sample]).get(row.figure)) is not None]
-    if not values:
+    found, missing = sample_figures(run, row.figure)
+    if not found:
         return f"no figure in {samples} samples"
-    return f"{spread(values, row.unit)} ({len(values)} of {samples})"
+    return f"{spread(list(found.values()), row.unit)} ({len(found)} of {samples})"
 
 
 def status_of(row, run, pending):

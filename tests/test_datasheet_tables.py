@@ -7,8 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 
-import datasheet_tables as tables  # noqa: E402
-from plots import PlotError, Run  # noqa: E402
+import datasheet_tables as tables
+import plots
+from plots import PlotError, Run
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,12 +69,12 @@ def test_garbled_table_fails(tmp_path, text):
 def test_printed_figures(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("vhv_mean            =  8.030002e+00 from=  4.7e-06 to=  5.3e-06\nvhv_mean = 8.03\nripple_pp = 0.131\nok = 1\n")
-    assert tables.printed_figures(log) == {"vhv_mean": 8.03, "ripple_pp": 0.131, "ok": 1.0}
+    assert plots.printed_figures(log) == {"vhv_mean": 8.03, "ripple_pp": 0.131, "ok": 1.0}
     log.write_text("ripple_pp = 0.131\nripple_pp = 0.262\n")
     with pytest.raises(PlotError, match="printed as"):
-        tables.printed_figures(log)
+        plots.printed_figures(log)
     with pytest.raises(PlotError, match="missing"):
-        tables.printed_figures(tmp_path / "none.log")
+        plots.printed_figures(tmp_path / "none.log")
 
 
 def test_numbers():
@@ -94,14 +95,14 @@ def test_corner_figures_collapse_repeats_and_refuse_other_corners(tmp_path):
         tables.corner_figures(run, row("vhv_mean", "mean"))
 
 
-def test_samples_take_only_those_with_a_mismatch_figure(tmp_path):
-    values = [("mismatch", "ss_2v7_m40 sample 1", 7.95, "V", "schematic"), ("mismatch", "ss_2v7_m40 sample 3", 8.01, "V", "schematic")]
-    run = make_run(tmp_path, name="mismatch", values=values)
-    for sample, ripple in ((1, 0.09), (2, 0.5), (3, 0.07), (4, 0.6)):
+def test_samples_take_only_those_that_ran_to_their_end(tmp_path):
+    run = make_run(tmp_path, name="mismatch")
+    logs = {1: "ripple_pp = 0.09\nvhv_mean = 7.95\n", 2: "Error: incomplete or empty netlist\nripple_pp = 0.5\nvhv_mean = 0\n",
+            3: "ripple_pp = 0.07\nvhv_mean = 8.01\n", 4: "doAnalyses: TRAN:  Timestep too small\nripple_pp = 0.6\n"}
+    for sample, log in logs.items():
         folder = run.folder / "spec" / "top" / f"ss_2v7_m40_sample_{sample}"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"ripple_pp = {ripple}\n")
+        (folder / "run.log").write_text(log)
     runs = tables.Runs(tmp_path)
-    # samples 2 and 4 gave no mismatch figure, so their ripple is not counted
     assert tables.samples_column(runs, row("ripple", "ripple", figure="ripple_pp"), 4) == "0.07 to 0.09 (2 of 4)"
-    assert tables.samples_column(runs, row("mismatch", "mean", samples=4), 4) == "7.950 to 8.010 (2 of 4)"
+    assert tables.samples_column(runs, row("mismatch", "mean", samples=4, figure="vhv_mean"), 4) == "7.950 to 8.010 (2 of 4)"

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 
-import plots  # noqa: E402
+import plots
 
 CASE = ROOT / "tests" / "cases" / "model_startup.csv"
 
@@ -52,15 +52,23 @@ def make_top_run(runs):
         write_waves(folder / "top_window.txt", plots.WINDOW_COLUMNS, window)
 
 
-def make_mismatch_run(runs, samples):
-    note_run(runs / "mismatch", "signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 2")
+def make_mismatch_run(runs, samples, count=30, judged=False):
+    """Sample logs as signoff leaves them; a sample missing from samples stops in the simulator."""
+    note_run(runs / "mismatch", f"signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples {count} -j 2")
     spec = runs / "mismatch" / "spec"
-    spec.mkdir(parents=True, exist_ok=True)
+    for number in range(1, count + 1):
+        folder = spec / "top" / f"ss_2v7_m40_sample_{number}"
+        folder.mkdir(parents=True, exist_ok=True)
+        if number in samples:
+            log = f"vhv_mean            =  {samples[number]:.6e} from=  4.7e-06 to=  5.3e-06\nok = 1\nvhv_mean = {samples[number]:g}\n"
+        else:
+            log = "doAnalyses: TRAN:  Timestep too small; time = 1.05653e-06\nok = 0\nvhv_mean = 0\n"
+        (folder / "run.log").write_text(log)
     with open(spec / "values.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(plots.VALUES_COLUMNS)
         table.writerow(["vhv_mean", "ss_2v7_m40", 7.99, "V", "schematic"])
-        for number, value in samples.items():
+        for number, value in samples.items() if judged else ():
             table.writerow(["mismatch", f"ss_2v7_m40 sample {number}", value, "V", "schematic"])
 
 
@@ -145,17 +153,28 @@ def test_mismatch_samples_and_the_missing_ones(tmp_path):
     assert missing == [8, 9, 21]
 
 
-def test_mismatch_run_without_its_row_fails(tmp_path):
-    make_mismatch_run(tmp_path, {})
-    with pytest.raises(plots.PlotError, match="no figure of the row mismatch"):
+def test_mismatch_agrees_with_what_signoff_judged(tmp_path):
+    samples = {1: 7.9, 2: 7.95, 3: 8.01}
+    make_mismatch_run(tmp_path, samples, count=3, judged=True)
+    assert plots.mismatch_samples(plots.Run(tmp_path / "mismatch", "top"))[0] == pytest.approx(samples)
+    path = tmp_path / "mismatch" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("7.95", "7.97"))
+    with pytest.raises(plots.PlotError, match="differ"):
         plots.mismatch_samples(plots.Run(tmp_path / "mismatch", "top"))
 
 
-def test_mismatch_sample_twice_fails(tmp_path):
-    make_mismatch_run(tmp_path, {1: 7.9, 2: 7.95})
-    path = tmp_path / "mismatch" / "spec" / "values.csv"
-    path.write_text(path.read_text() + "mismatch,ss_2v7_m40 sample 2,7.97,V,schematic\n")
-    with pytest.raises(plots.PlotError, match="twice"):
+def test_a_sample_folder_missing_fails(tmp_path):
+    make_mismatch_run(tmp_path, {1: 7.9, 2: 7.95}, count=3)
+    (tmp_path / "mismatch.command").write_text("signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 4 -j 2\n")
+    with pytest.raises(plots.PlotError, match="sample 4"):
+        plots.mismatch_samples(plots.Run(tmp_path / "mismatch", "top"))
+
+
+def test_a_garbled_sample_log_fails(tmp_path):
+    make_mismatch_run(tmp_path, {1: 7.9, 2: 7.95}, count=2)
+    log = tmp_path / "mismatch" / "spec" / "top" / "ss_2v7_m40_sample_2" / "run.log"
+    log.write_text(log.read_text() + "vhv_mean = 9.5\n")
+    with pytest.raises(plots.PlotError, match="printed as"):
         plots.mismatch_samples(plots.Run(tmp_path / "mismatch", "top"))
 
 
@@ -170,7 +189,7 @@ def test_every_plot_of_a_run(tmp_path):
 
 def test_a_missing_corner_fails_without_a_plot(tmp_path, capsys):
     make_top_run(tmp_path / "runs")
-    make_mismatch_run(tmp_path / "runs", {1: 7.95, 2: 7.96})
+    make_mismatch_run(tmp_path / "runs", {1: 7.95, 2: 7.96}, count=2)
     (tmp_path / "runs" / "top" / "spec" / "top" / "ss_2v7_m40" / "top_waves.txt").unlink()
     assert plots.main([str(tmp_path / "runs"), str(tmp_path)]) == 1
     assert "ss_2v7_m40/top_waves.txt is missing" in capsys.readouterr().err
