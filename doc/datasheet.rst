@@ -346,8 +346,9 @@ Mismatch
    Grey bars mark the samples that give no figure.
 
 A sample that stops in the simulator gives no figure, and the mismatch row stays open while any
-does (signoff/pending, step_collapse). The other figures of the top bench over the samples are in
-the samples column of the electrical table.
+does (signoff/pending, step_collapse). signoff then gives the row no values at all, so the figures of
+the samples are read from the log of each sample that ran to its end. The other figures of the top
+bench over the same samples are in the samples column of the electrical table.
 
 Switch
 ------

@@ -96,6 +96,21 @@ def read_values(path, row, needed=True):
     return found
 
 
+def printed_figures(log):
+    """{name: value} of the lines "name = number" in a bench's log; a name printed twice must agree."""
+    if not log.is_file():
+        raise PlotError(f"{log} is missing")
+    found = {}
+    for line in log.read_text(errors="replace").split("\n"):
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if match:
+            value = float(match[2])
+            if match[1] in found and abs(found[match[1]] - value) > 1e-6 * max(1.0, abs(value)):
+                raise PlotError(f"{log}: {match[1]} printed as {found[match[1]]} and {value}")
+            found[match[1]] = value
+    return found
+
+
 def sample_number(where):
     match = re.fullmatch(r"\S+ sample (\d+)", where)
     if not match:
@@ -132,21 +147,6 @@ class Run:
 
 
 # measurements
-
-def printed_figures(log):
-    """{name: value} of the lines "name = number" in a bench's log; a name printed twice must agree."""
-    if not log.is_file():
-        raise PlotError(f"{log} is missing")
-    found = {}
-    for line in log.read_text(errors="replace").split("\n"):
-        match = FIGURE_LINE.fullmatch(line.strip())
-        if match:
-            value = float(match[2])
-            if match[1] in found and abs(found[match[1]] - value) > 1e-6 * max(1.0, abs(value)):
-                raise PlotError(f"{log}: {match[1]} printed as {found[match[1]]} and {value}")
-            found[match[1]] = value
-    return found
-
 
 def rising_crossing(time, wave, level):
     """First time at which wave rises through level, interpolated."""
