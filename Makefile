@@ -97,7 +97,6 @@ DATASHEET := build/datasheet
 DATASHEET_CELLS := phase_driver pump_branch
 SIGNOFF_CORNERS := tt_3v3_27,ss_2v7_m40,ff_3v6_125
 DATASHEET_JOBS ?= 2
-HAS_MODEL := $(shell grep -q '^name = "model"' $(CONFIG) && echo yes)
 
 # each run keeps its command and the commit it ran at beside its folder, for the tables and plots to name
 define datasheet_run
@@ -112,11 +111,9 @@ datasheet_runs: build $(LAYOUTS)
 	$(call datasheet_run,stress,stress --corner $(SIGNOFF_CORNERS) --samples 0 -j $(DATASHEET_JOBS))
 	$(call datasheet_run,leak,leak --corner $(SIGNOFF_CORNERS) --samples 0 -j $(DATASHEET_JOBS))
 	$(call datasheet_run,pump_dc,pump_dc --corner $(SIGNOFF_CORNERS) --at temp=125 --samples 0 -j $(DATASHEET_JOBS))
-ifeq ($(HAS_MODEL),yes)
 	$(call datasheet_run,model,model --corner tt_3v3_27 --samples 0 -j 1)
-else
-	@echo "datasheet: $(CONFIG) has no model bench, so the model plot and its rows stay open"
-endif
+	$(call datasheet_run,seq,seq --corner tt_3v3_27 --samples 0 -j 1)
+	$(call datasheet_run,flow,flow --corner tt_3v3_27 --samples 0 -j 1)
 	$(call datasheet_run,mismatch,top --corner ss_2v7_m40 --samples 30 -j $(DATASHEET_JOBS))
 	@for cell in $(DATASHEET_CELLS); do \
 	  echo "signoff run signoff/$$cell.toml --only drc,lvs" > $(DATASHEET)/layout_$$cell.command; \
@@ -128,7 +125,7 @@ endif
 
 datasheet: datasheet_runs
 	$(PYTHON) doc/datasheet_tables.py $(DATASHEET) doc/datasheet_figures.rst
-	$(PYTHON) doc/plots.py $(DATASHEET) doc $(if $(HAS_MODEL),--model)
+	$(PYTHON) doc/plots.py $(DATASHEET) doc --model
 
 clean:
 	rm -rf build
