@@ -299,7 +299,9 @@ with the reason given there, whatever its figures. A stretch goal gates nothing.
 column, "core extracted" means that both pump branches and both phase drivers are simulated from
 their layouts (Magic extraction, capacitance only, with the kit's n-well diodes added to every
 floating well), and every other cell from its xschem schematic with estimated wire loads. The
-sequencer runs in Icarus through ngspice's d_cosim. No figure here comes from the model.
+sequencer runs in Icarus through ngspice's d_cosim. Only the row model_agreement involves the
+model, which it compares with a transistor start-up of its own run. The rows of the sequencer's
+testbench and flow come from Icarus and OpenROAD, once, whatever the analog corner.
 
 .. include:: datasheet_figures.rst
    :start-after: .. start of electrical
@@ -405,13 +407,31 @@ signoff measures them.
 Model
 -----
 
-A real-number SystemVerilog model of the pump, comparator and switch is planned, with its
-parameters taken from block runs at the same corner. It is compared with the transistors on the
-start-up time at tt_3v3_27, within 15 % (row model_agreement). The model and its bench are not
-built yet, so the row is open and no figure of this datasheet comes from a model. When the model
-bench exists, make datasheet runs it at tt_3v3_27, and doc/plots.py draws model.png from the
-startup.csv of that run (VHV of the transistors and of the model against time). This section is
-completed from that run.
+.. figure:: model.png
+
+   VHV of the transistors and of the real-number model from EN at tt_3v3_27 (run model).
+
+A real-number SystemVerilog model of the pump, the divider and comparator, the clock skipping and
+the switch (model/, doc/model.rst) runs in Icarus around the same sequencer RTL as the transistors.
+Each branch adds its measured charge per event to VHV at its phase edge, the comparator decides once
+a slot with its measured trip point and delay, and the switch is its measured on-resistance into
+the 5 pF of VOUT. The model bench takes every parameter from block runs at the corner it is given
+(both pump branches ramping from 0 V with the IP's own loads on VHV, the divider with the
+comparator, the shifter with the switch), then runs the whole IP on transistors from the same
+stimulus and compares the two start-up times (row model_agreement in the electrical table). The
+model is not compared with the transistors in regulation, at the switch or at a restart.
+
+Sequencer verification and flow
+-------------------------------
+
+The sequencer's testbench (tb/hoylift_tb.sv, doc/sequencer.rst) drives the model through every
+state and transition of the state table, with EN dropped and RST_N applied in every state, short
+and long PROG pulses, the 512-cycle timeout, isolated high decisions and VREF at 0 V. It checks the
+outputs against the state table on every clock edge, and after each reset every output must be a
+known 0 or 1 (rows logic_bench and logic_reset). The flow bench takes the sequencer through the
+kit's stock OpenROAD flow on sky130_fd_sc_hd at 20 MHz and times the routed netlist with OpenSTA at
+the slow and fast Liberty corners with a 5 % derate (rows flow_routed, flow_slack_slow and
+flow_slack_fast).
 
 Open items
 ----------

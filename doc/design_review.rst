@@ -61,7 +61,7 @@ Findings of the first review
        wells keep their charge for milliseconds), and held to the start-up limit by the
        project's row restart_time (case C1).
      - stress t_restart_us at every corner
-     - met: 4.68 us at ss_2v7_m40, 2.33 us at tt_3v3_27, 1.63 us at ff_3v6_125
+     - met: 4.59 us at ss_2v7_m40, 2.28 us at tt_3v3_27, 1.65 us at ff_3v6_125 (make datasheet runs)
    * - R6
      - RST_N in ON turned the low side on while the high side was still on.
      - serious
@@ -74,7 +74,7 @@ Findings of the first review
      - minor
      - Start-up capacitors from VHV to the switch-gate side and from the other side to VBIAS.
      - hv_switch bench; top sw_vsg_early_max, with the mismatch runs
-     - met: sw_vsg_early_max 0.064 to 0.093 V at three corners
+     - met: sw_vsg_early_max 0.063 to 0.093 V at three corners
    * - R8
      - Level shifters fail at VCCD 1.62 V with VDDIO 3.6 V.
      - minor
@@ -101,7 +101,7 @@ Findings of the first review
      - Diode-connected PMOS stacks from each plate to the middle node (D9); each MIM's voltage is
        printed.
      - stress mim_v_max; pump_dc mim_dc_max at 125 C
-     - fixed: stress at most 4.21 V, hot DC at most 3.38 V, at three corners
+     - fixed: stress at most 4.24 V, hot DC at most 3.38 V, at three corners
    * - R12
      - CPU time of the whole-IP runs unmeasured.
      - minor
@@ -125,7 +125,7 @@ Cases of the second reading
      - A restart from 0 V with charged wells can miss the 10 us start-up limit, and no row held it.
      - Project row restart_time, max 10 us, on stress t_restart_us at every corner.
      - stress
-     - met at three corners (at most 4.68 us)
+     - met at three corners (at most 4.59 us)
    * - C2
      - Ripple is larger with the switch open (21.5 pF) than closed, and top measured only closed.
      - top raises PROG after a regulation window with the switch open that follows READY, and
@@ -212,14 +212,14 @@ row says otherwise.
      - No res_xhigh_po outside the divider; stress prints node_v_max and node_v_min and fails
        outside -2 to 20 V.
      - stress at three corners
-     - fixed: nodes stay within -0.95 and 9.69 V
+     - fixed: nodes stay within -1.05 and 9.69 V
    * - D5
      - Stage 4's single MIM reached 4.998 V.
      - serious
      - Stages 2 to 9 in series pairs (1.4 pF net per stage); project row mim_voltage (stress
        mim_v_max, 5.0 V).
      - stress mim_v_max; pump_branch bench
-     - fixed: at most 4.21 V at three corners through the restart (set by the divider's own MIM);
+     - fixed: at most 4.24 V at three corners through the restart (set by the divider's own MIM);
        pump MIMs at most 3.77 V in the pump_branch bench
    * - D6
      - With a 5 ns largest step top ended with READY low.
@@ -243,7 +243,7 @@ row says otherwise.
      - Not done. Metering the charge in regulation would need a pump that fires part of itself per
        slot; the restart at ss_2v7_m40 (4.46 us) leaves room for it.
      - top ripple_pp; stress t_restart_us
-     - open goal: ripple_pp 0.11 V at ff_3v6_125, 0.13 V at tt_3v3_27 (stretch row only)
+     - open goal: ripple_pp 0.111 V at ff_3v6_125, 0.161 V at tt_3v3_27 (stretch row only)
    * - D9
      - Series MIM middle nodes drift hot on junction leakage until one MIM holds the whole stage.
      - serious

@@ -211,10 +211,12 @@ Run time
 --------
 
 The CPU seconds below are ngspice's own "Total analysis time" of runs with the core (pump_branch
-and phase_driver) extracted and the settings above, made by
-`signoff sim signoff/hoylift.toml BENCH --corner tt_3v3_27,ss_2v7_m40,ff_3v6_125 --samples 0 -j 3`
-with top and stress running at the same time, six simulations on the eight cores of the machine.
-The time points are accepted points, with the rejected ones after the plus.
+and phase_driver) extracted and the settings above, from the runs of `make datasheet
+DATASHEET_JOBS=6` (`signoff sim signoff/hoylift.toml BENCH --corner tt_3v3_27,ss_2v7_m40,ff_3v6_125
+--samples 0 -j 6` for each bench in turn, so three runs shared the eight cores at a time). The time
+points are accepted points, with the rejected ones after the plus. The model bench's four ngspice
+runs are given apart; the flow's figure is the user and system time of its tools, as the flow
+bench prints it.
 
 .. list-table::
    :header-rows: 1
@@ -225,28 +227,45 @@ The time points are accepted points, with the rejected ones after the plus.
      - CPU (s)
    * - top
      - tt_3v3_27
-     - not kept
-     - 133
+     - 24021 + 9582
+     - 125
    * - top
      - ss_2v7_m40
-     - 32198 + 12732
-     - 184
+     - 32961 + 13078
+     - 179
    * - top
      - ff_3v6_125
-     - not kept
-     - 112
+     - 20917 + 8871
+     - 115
    * - stress
      - tt_3v3_27
-     - 42075 + 16694
-     - 197
+     - 42915 + 17001
+     - 190
    * - stress
      - ss_2v7_m40
-     - 57683 + 22948
-     - 291
+     - 58473 + 23366
+     - 253
    * - stress
      - ff_3v6_125
-     - 37530 + 15561
-     - 184
+     - 37484 + 15513
+     - 171
+   * - model (pump ramp, comparator, switch, whole-IP start-up)
+     - tt_3v3_27
+     -
+     - 21 + 6 + 1 + 44
+   * - flow (OpenROAD and OpenSTA, CPU of the script)
+     - none
+     -
+     - 82
+   * - seq (Icarus)
+     - none
+     -
+     - about 1
+
+After its figures, top writes two tables into its run folder for the datasheet's plots:
+top_waves.txt (VHV, VOUT, EN, PROG and READY on a 10 ns grid of the whole run) and top_window.txt
+(VHV and VOUT on a 0.5 ns grid of the closed window). Both are interpolated in a plot of their own,
+so no measure reads them.
 
 The 30 mismatch samples at ss_2v7_m40 took 172 to 228 s each, six at a time
 (`signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 6`). On an idle core

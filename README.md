@@ -26,57 +26,66 @@ closes the switch. Every analog device is a 5 V device.
 
 ## Results
 
-Every figure below comes from the whole IP with the core (both pump branches and both phase
-drivers) extracted from its layout and every other cell as its schematic (xschem netlists with
-estimated wire loads), with the sequencer acting through ngspice's d_cosim and Icarus. Each comes
-from `signoff sim signoff/hoylift.toml BENCH --corner tt_3v3_27,ss_2v7_m40,ff_3v6_125 --samples 0 -j 3`
-with the bench named in the last column, except where a note says otherwise. The whole .ci/run of
-a fresh clone (signoff run signoff/hoylift.toml) printed the same figures.
+Every figure below comes from the runs of `make datasheet DATASHEET_JOBS=6` (build/datasheet/, one
+`signoff sim signoff/hoylift.toml BENCH ...` a bench, commands in doc/datasheet_figures.rst). The
+whole-IP figures come from the whole IP with the core (both pump branches and both phase drivers)
+extracted from its layout and every other cell as its schematic (xschem netlists with estimated
+wire loads), with the sequencer acting through ngspice's d_cosim and Icarus. doc/datasheet.rst has
+the full tables and plots.
 
 | row (limit) | tt_3v3_27 | ss_2v7_m40 | ff_3v6_125 | bench |
 |---|---|---|---|---|
 | function: READY, no FAULT, VOUT above 7.6 V (1) | 1 | 1 | 1 | top |
-| mean VHV, switch closed (7.76 to 8.24 V) | 8.030 | 7.990 | 7.990 | top |
-| mean VHV after PROG falls (7.76 to 8.24 V, own row) | 8.037 | 7.987 | 8.010 | top |
-| ripple, larger of switch open and closed (0.25 V; stretch 0.10 V) | 0.131 | 0.082 | 0.111 | top |
-| start-up, EN to VHV at 7.6 V (10 us) | 2.16 | 4.04 | 1.61 | top |
-| highest VHV (8.5 V) | 8.113 | 8.030 | 8.070 | top |
+| mean VHV, switch closed (7.76 to 8.24 V) | 8.018 | 7.987 | 7.992 | top |
+| mean VHV after PROG falls (7.76 to 8.24 V, own row) | 8.023 | 8.002 | 8.002 | top |
+| ripple, larger of switch open and closed (0.25 V; stretch 0.10 V) | 0.161 | 0.079 | 0.111 | top |
+| start-up, EN to VHV at 7.6 V (10 us) | 2.21 | 4.09 | 1.61 | top |
+| highest VHV (8.5 V) | 8.085 | 8.038 | 8.065 | top |
 | VHV minus switch gate before the command (0.5 V) | 0.077 | 0.093 | 0.063 | top |
-| switch command to VOUT at 7.6 V (3 us) | 0.51 | 0.96 | 0.48 | top |
-| supply current at typical (0.7 mA, stretch 0.35 mA) | 0.311 | | | top |
-| mismatch, mean VHV of 30 samples (7.68 to 8.32 V) | | 7.934 to 8.030 (27 samples), 3 without a figure | | top |
-| largest abs Vgs (5.5 V) | 4.40 | 4.25 | 4.39 | stress |
-| largest abs Vds (10.5 V) | 8.08 | 8.03 | 8.12 | stress |
-| largest MIM voltage (5.0 V, own row) | 4.21 | 4.12 | 4.21 | stress |
-| restart after a shut-down, EN to 7.6 V (10 us, own row) | 2.18 | 4.46 | 1.65 | stress |
+| switch command to VOUT at 7.6 V (3 us) | 0.63 | 1.08 | 0.54 | top |
+| supply current at typical (0.7 mA, stretch 0.35 mA) | 0.354 | | | top |
+| mismatch, mean VHV of 30 samples (7.68 to 8.32 V) | | MISMATCH | | top |
+| largest abs Vgs (5.5 V) | 4.38 | 4.28 | 4.39 | stress |
+| largest abs Vds (10.5 V) | 8.16 | 8.02 | 8.12 | stress |
+| largest MIM voltage (5.0 V, own row) | 4.24 | 4.12 | 4.21 | stress |
+| restart after a shut-down, EN to 7.6 V (10 us, own row) | 2.28 | 4.59 | 1.65 | stress |
 | largest MIM DC voltage at 125 C (4.5 V, own row) | 3.28 | 3.38 | 3.26 | pump_dc |
 | shifter and switch from VHV, closed, 125 C (0.5 uA) | 0.013 | 0.007 | 0.027 | leak |
 | shifter and switch from VHV, open, 125 C (0.5 uA) | 0.016 | 0.014 | 0.020 | leak |
+| model start-up against the transistors (15 %) | 2.19 % (model 2.256 us, transistors 2.208 us) | | | model |
+| failed checks of the sequencer's testbench (0) | 0 of 25984 | | | seq |
+| outputs unknown after a reset (0) | 0 of 182 | | | seq |
+| routing and DRC violations of the sequencer's flow (0) | 0 | | | flow |
+| worst slack, slow and fast Liberty with 5 % derate (0 ns) | 0.826 (ss), 0.095 (ff) | | | flow |
 
 The mismatch samples come from `signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 6`.
-Samples 8 and 21 stop with "timestep too small" at a phase edge early in the start-up and sample 9
-does not end within the bench's time limit, so the mismatch row stays open (doc/simulation.rst).
-pump_dc ran with `--at temp=125` at each corner. The leak figures are of the first cut's shifter
-and switch, which have not changed since, from the same command with the leak bench. The whole-IP
-decks run with reltol 2e-3, which moves vhv_mean at tt_3v3_27 by +56 mV and its ripple from 0.093 to
-0.131 V against the default; the stretch goals of ripple are missed at tt_3v3_27 and ff_3v6_125.
-The drawn cells are 58,244 um2 (pump_branch, one of two) and 884 um2 (phase_driver, one of two), as
-signoff reports them. Rows not yet met, and every part of the specification not built yet, are
-listed with their reasons in signoff/pending, which CI prints.
+MISMATCH_NOTE pump_dc ran with `--at temp=125` at each corner, and leak at 125 C. The whole-IP decks run
+with reltol 2e-3, which moved vhv_mean at tt_3v3_27 by +56 mV and its ripple from 0.093 to 0.131 V
+against the default tolerances in an earlier run (doc/simulation.rst). The stretch goals of ripple
+(tt_3v3_27 and ff_3v6_125) and of supply current (tt_3v3_27) are missed. The model and seq rows run
+at tt_3v3_27 only, as the specification names them; the seq and flow benches have no analog corner.
+The sequencer takes 144 sky130_fd_sc_hd cells (1672.9 um2) in the flow. The drawn cells are 58,244
+um2 (pump_branch, one of two) and 884 um2 (phase_driver, one of two), as signoff reports them. Rows
+not yet met, and every part of the specification not built yet, are listed with their reasons in
+signoff/pending, which CI prints.
 
 ![pump_branch layout](doc/pump_branch.png)
 
 ## Set up and run
 
 The machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice with XSPICE and d_cosim,
-xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`),
-Python 3 and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the
+xschem, Icarus Verilog, Yosys, OpenROAD with OpenSTA and its stock flow under `$FLOW_HOME`, Magic,
+Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with the packages of
+requirements.txt (matplotlib only for `make datasheet`) and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the
 verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is
 on the pending list).
 
 ```
 make build sim CORNER=tt_3v3_27   # netlists the schematics, compiles the sequencer, runs the whole IP
 make core CORNER=tt_3v3_27        # draws the core, signs off each drawn cell, runs the whole IP on it
+make model CORNER=tt_3v3_27       # the real-number model against the transistor start-up
+make logic                        # the sequencer's testbench with its reset test, and its OpenROAD flow
+make datasheet DATASHEET_JOBS=6   # fresh runs of every bench the datasheet needs, then its tables and plots
 make test                         # what CI runs: installs, builds, unit tests, signoff run on signoff/*.toml
 ```
 
@@ -95,7 +104,10 @@ both cells as extracted. Run times are in doc/simulation.rst.
 | layout/ | Magic scripts of the drawn cells and the picture script |
 | spice/ | hoylift.spice, the top level |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks, the stress measurement and its command |
+| tb/ | the sequencer's testbench around the model, and its runner |
+| model/ | the real-number model of pump, comparator, clock skipping and switch |
+| flow/ | the sequencer's OpenROAD configuration, constraints and flow script |
+| benches/ | ngspice decks, the stress measurement, the model bench and their commands |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes of each cell, the design review, design failures |
-| tests/ | tests of the project's own measurements, with their inputs in tests/cases/ |
+| doc/ | the datasheet, design notes of each cell, the design review, design failures, plots and their generators |
+| tests/ | tests of the project's own measurements, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
