@@ -286,7 +286,8 @@ below 0.5 V. CLK, EN, PROG and RST_N are driven through 50 ohm with 1 ns edges, 
      - high
 
 The runs below made every figure of this datasheet. The commit is the one that each run started
-from.
+from. Where it is marked dirty, only documents, tests and the pending list had been edited since
+that commit.
 
 .. include:: datasheet_figures.rst
    :start-after: .. start of runs

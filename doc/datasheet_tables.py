@@ -178,8 +178,18 @@ def status_of(row, run, pending):
     if row.stretch:
         status = status.replace(" (stretch)", "") + " (stretch goal)"
     if set(row.corners) != set(CORNERS) and not status.startswith("met"):
-        raise PlotError(f"{row.name} is judged at {row.corners} alone, but its run says '{status}' over more corners; run it at its own corners")
+        status = own_corner_status(row, run)
     return status.replace(" on the schematic", "")
+
+
+def own_corner_status(row, run):
+    # signoff sim judged the row at every corner of the run, so a miss may lie outside its own
+    values = [value for where, value in read_values(run.values, row.name)
+              if "sample" not in where and corner_of(where) in row.corners]
+    if not values:
+        raise PlotError(f"{row.name} is judged at {row.corners} alone, and its run has no figure there")
+    inside = all((row.low is None or value >= row.low) and (row.high is None or value <= row.high) for value in values)
+    return ("met" if inside else "missed") + (" (stretch goal)" if row.stretch else "")
 
 
 def electrical_table(rows, runs, pending):

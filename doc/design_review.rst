@@ -192,7 +192,9 @@ row says otherwise.
        which those four samples end. The stress run at ss_2v7_m40 and samples 8 and 21 then
        stalled at 1.0565 us in the same kind of event, where the lower bias stacks' n-wells on the
        middle nodes go into forward bias to the substrate (removing those well diodes lets sample 8
-       pass). reltol 2e-3 carries the stress run (doc/simulation.rst).
+       pass). reltol 2e-3 carries the stress run (doc/simulation.rst). With the bridge into the
+       sequencer on one threshold (E1), samples 8, 9, 17, 24 and 28 stop and sample 12 does not end
+       in 8 minutes; 24 samples regulate at 7.937 to 8.031 V (make datasheet runs).
      - top and stress at three corners; the 30 samples
      - see the mismatch row and signoff/pending step_collapse
    * - D3

@@ -367,8 +367,17 @@ instant, while symmetric junction areas in the stack devices do not help.
    is a p+ emitter that the phase at VDDIO forward biases while the chain is still below VDDIO,
    injecting into the substrate. Not taken.
 
-The other 27 samples regulate at 7.934 to 8.030 V with every figure met. The mismatch row and
-step_collapse stay open in signoff/pending.
+7. A stiffer enable line in the clock driver. With the bridge into the sequencer on one
+   threshold (below), the 30 samples of `make datasheet` gave 24 that regulate at 7.937 to 8.031 V
+   with every figure met. Samples 8, 9 and 28 stop at 1.03 to 1.06 us and samples 17 and 24 at
+   0.681 us, at the first pump pulses, and sample 12 does not end within 8 minutes. ngspice names
+   the clock driver's en_b (the inverted PUMP_EN, held low by a 1 um NMOS while it gates six
+   devices) at four of the five stops. On decks cut at 1.3 us, that NMOS widened to 4 um (a
+   diagnostic) carried samples 17 and 24 past their stall, but sample 8 stopped at the same instant
+   as before, and a 5 fF capacitor on en_b moved the trouble node of sample 17 to the phase command
+   P1 without curing it. Not taken.
+
+The mismatch row and step_collapse stay open in signoff/pending.
 
 **READY lost after the switch closed.** The top run at tt_3v3_27 at the default tolerances ended
 with READY low. The sequencer took two rising clock edges at 4.0018 us, 10 ps apart in the

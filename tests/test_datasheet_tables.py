@@ -46,11 +46,14 @@ def test_status_comes_from_signoff_and_pending_wins(tmp_path):
     assert tables.status_of(ripple, None, {}) == "not run, and not in the pending list"
 
 
-def test_a_miss_outside_the_rows_own_corners_is_not_hidden(tmp_path):
-    run = make_run(tmp_path)
-    supply = row("supply_current", "supply current", corners=["tt_3v3_27"], unit="mA")
-    with pytest.raises(PlotError, match="its own corners"):
-        tables.status_of(supply, run, {})
+def test_a_row_with_fewer_corners_is_judged_at_its_own(tmp_path):
+    supply = tables.Row("supply_current", "top", "idd_ma", None, 0.7, "mA", "supply current", ["tt_3v3_27"], 0, False, [], False)
+    missed_elsewhere = [("supply_current", "tt_3v3_27", 0.35, "mA", "schematic"), ("supply_current", "ff_3v6_125", 0.9, "mA", "schematic")]
+    assert tables.status_of(supply, make_run(tmp_path / "a", values=missed_elsewhere), {}) == "met"
+    missed_here = [("supply_current", "tt_3v3_27", 0.9, "mA", "schematic"), ("supply_current", "ff_3v6_125", 0.35, "mA", "schematic")]
+    assert tables.status_of(supply, make_run(tmp_path / "b", values=missed_here), {}) == "missed"
+    with pytest.raises(PlotError, match="no figure there"):
+        tables.status_of(supply, make_run(tmp_path / "c", values=missed_elsewhere[1:]), {})
 
 
 def test_a_row_missing_from_the_table_fails(tmp_path):

@@ -44,7 +44,7 @@ the full tables and plots.
 | VHV minus switch gate before the command (0.5 V) | 0.077 | 0.093 | 0.063 | top |
 | switch command to VOUT at 7.6 V (3 us) | 0.63 | 1.08 | 0.54 | top |
 | supply current at typical (0.7 mA, stretch 0.35 mA) | 0.354 | | | top |
-| mismatch, mean VHV of 30 samples (7.68 to 8.32 V) | | MISMATCH | | top |
+| mismatch, mean VHV of 30 samples (7.68 to 8.32 V) | | 7.937 to 8.031 (24 samples), 6 without a figure | | top |
 | largest abs Vgs (5.5 V) | 4.38 | 4.28 | 4.39 | stress |
 | largest abs Vds (10.5 V) | 8.16 | 8.02 | 8.12 | stress |
 | largest MIM voltage (5.0 V, own row) | 4.24 | 4.12 | 4.21 | stress |
@@ -59,7 +59,9 @@ the full tables and plots.
 | worst slack, slow and fast Liberty with 5 % derate (0 ns) | 0.826 (ss), 0.095 (ff) | | | flow |
 
 The mismatch samples come from `signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 6`.
-MISMATCH_NOTE pump_dc ran with `--at temp=125` at each corner, and leak at 125 C. The whole-IP decks run
+Samples 8, 9, 17, 24 and 28 stop with "timestep too small" at a phase edge early in the
+start-up and sample 12 does not end within the bench's time limit, so the mismatch row stays open
+(doc/simulation.rst). pump_dc ran with `--at temp=125` at each corner, and leak at 125 C. The whole-IP decks run
 with reltol 2e-3, which moved vhv_mean at tt_3v3_27 by +56 mV and its ripple from 0.093 to 0.131 V
 against the default tolerances in an earlier run (doc/simulation.rst). The stretch goals of ripple
 (tt_3v3_27 and ff_3v6_125) and of supply current (tt_3v3_27) are missed. The model and seq rows run
