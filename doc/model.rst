@@ -160,9 +160,12 @@ loads on VHV: the ramp must be as slow as the start-up it describes (see Design 
 Results
 -------
 
-Each row is one `make model CORNER=C` run on the drawn pump_branch and phase_driver (extracted)
-with the other cells from their schematics. tt_3v3_27 is the row of the specification
-(model_agreement, at most 15 %); the other two were run once, outside CI.
+Each column is one `make model CORNER=C` run on the drawn pump_branch and phase_driver
+(extracted) with the other cells from their schematics, made while the bridge into the sequencer
+still had two thresholds (below). tt_3v3_27 is the row of the specification (model_agreement, at
+most 15 %); the other two were run once, outside CI. With the bridge on one threshold, the model
+run of `make datasheet` at tt_3v3_27 gave startup_tran_us 2.208, startup_model_us 2.256 and
+startup_err_pct 2.19, with the same parameters.
 
 =========================== ========== ========== ==========
 figure                      tt_3v3_27  ss_2v7_m40 ff_3v6_125
@@ -195,15 +198,15 @@ within 1 %. The whole
 bench took 105 CPU seconds at tt_3v3_27 (user and system time of `make model`, machine shared with
 other runs), most of it the whole-IP start-up (48 to 59 s at tt_3v3_27).
 
-At every corner the model is the slower of the two. Part of the difference at tt_3v3_27 and
-ss_2v7_m40 is the sequencer's latency: from EN to PUMP_EN the whole-IP run took 51.5 ns and the
-model 100 ns. The RTL needs two cycles from EN to PUMP_EN, as the model shows. In the whole-IP run
-the adc_bridge in front of the sequencer (spice/hoylift.spice) has its in_low and in_high apart, so
-it passes each clock edge through an unknown state, and Icarus sees a positive edge at 0 to X and
-again at X to 1. A counter behind the same bridge counted two edges for every rising edge of a
-1 ns clock, and one edge with in_low equal to in_high. At ff_3v6_125 the whole-IP run took
-101.4 ns, so whether an edge is counted twice depends on the time steps. The 50 ns make 2.3 points
-of the 4.56 % at tt_3v3_27.
+At every corner the model is the slower of the two. In the runs of the table, part of the
+difference at tt_3v3_27 and ss_2v7_m40 was the sequencer's latency: from EN to PUMP_EN the
+whole-IP run took 51.5 ns and the model 100 ns, the two cycles that the RTL needs. The bridge in
+front of the sequencer had in_low and in_high apart, so it passed each clock edge through an
+unknown state, and Icarus saw a positive edge at 0 to X and again at X to 1. A counter behind the
+same bridge counted two edges for every rising edge of a 1 ns clock, and one edge with in_low equal
+to in_high. At ff_3v6_125 the whole-IP run took 101.4 ns, so whether an edge was counted twice
+depended on the time steps. The bridge now has one threshold (spice/hoylift.spice), and the
+agreement at tt_3v3_27 went from 4.56 % to 2.19 %.
 
 What the model leaves out
 -------------------------
