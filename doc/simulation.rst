@@ -292,10 +292,12 @@ ss_2v7_m40 does not (signoff/pending cpu_budget). Attempts on the top run at ss_
 
 With a time limit of 5 minutes, the top run at ss_2v7_m40 was stopped while six runs shared the
 machine, so the limits of top and stress are 8 minutes. CI runs 33 top runs, 3 stress runs, the leak,
-pump_dc and block runs and the planted faults: about 33 x 190 + 3 x 230 s, near 115 CPU-minutes,
-or about 60 minutes of wall time on two cores. The wall and CPU time of CI are printed at the end
-of every .ci/run. In a fresh clone at commit 92bbe8e with an empty HOME, .ci/run took 1242 s of wall
-time on eight cores and 7489 s of CPU (125 CPU-minutes), which is about 63 minutes on two cores. Each whole-IP bench has a time limit of 8 minutes, so that a run that crawls
+pump_dc, model, seq and flow benches, the block benches of the drawn cells and the four planted
+faults. The wall and CPU time of CI are printed at the end of every .ci/run. In a fresh clone at
+commit ad86d18 with an empty HOME, .ci/run took 1138 s of wall time on eight cores and 7132 s of
+CPU (119 CPU-minutes), about 60 minutes on two cores. Six of its mismatch samples stopped early or
+at their limit, so a CI whose samples all ran to their end would take about 10 CPU-minutes more.
+Each whole-IP bench has a time limit of 8 minutes, so that a run that crawls
 fails in minutes.
 
 Design failures
