@@ -379,6 +379,15 @@ instant, while symmetric junction areas in the stack devices do not help.
    as before, and a 5 fF capacitor on en_b moved the trouble node of sample 17 to the phase command
    P1 without curing it. Not taken.
 
+8. Floating wells for the lower stacks. On the full decks of the six samples that gave no figure
+   (8, 9, 12, 17, 24 and 28), every device of the lower stacks had its body moved from MIDk to a
+   well node of its own, LWk, carrying the n-well diode that sat on MIDk, as the pump diodes'
+   wells float (a diagnostic on the extracted netlist, not committed). All six ended with ok 1,
+   vhv_mean 7.952 to 8.017 V and start-up 4.06 to 4.08 us, in 208 to 226 s of CPU, and sample 1 gave
+   7.977 V against 7.981 V before. Such a well charges to its highest diffusion less a junction
+   drop and stays there when MIDk is pulled below ground, so no well diode is forward biased. This
+   is the design step taken next: the wells become ports of pump_branch, drawn apart from MIDk.
+
 The mismatch row and step_collapse stay open in signoff/pending.
 
 **READY lost after the switch closed.** The top run at tt_3v3_27 at the default tolerances ended
