@@ -32,11 +32,12 @@ VSS            inout     substrate (the ring of substrate taps around the cell)
 WELL1..WELL10  inout     floating n-well of M1..M10, for its well-to-substrate diode
 N1..N9         inout     pump nodes; N2..N9 also carry the well of their upper bias stack, N1
                          only its wire load
-MID2..MID9     inout     middle node of each series pair; carries the well of its lower bias stack
-                         and the upper pair's bottom plate
+MID2..MID9     inout     middle node of each series pair; carries the upper pair's bottom plate
+LW2..LW9       inout     floating n-well of the lower bias stack of stage k, for its
+                         well-to-substrate diode
 ============== ========= ==============================================================
 
-Nothing outside the cell may drive N1..N9 or MID2..MID9; they are ports so that the level above can
+Nothing outside the cell may drive N1..N9, MID2..MID9 or LW2..LW9; they are ports so that the level above can
 place the well diodes and the parasitic estimates on them (and a bench can hold them, see pump_dc).
 
 Devices
@@ -61,7 +62,7 @@ C2L1/C2L2 .. C9L1/C9L2    lower pair of stage k: two units in parallel, MIDk ove
                           as the single unit of stage 1.
 MU2_1.. / ML2_1..         bias stacks (next section): diode-connected pfet_g5v0d10v5, 0.42 um
                           wide, upper stack from Nk to MIDk in a well on Nk, lower stack from
-                          MIDk to the phase in a well on MIDk.
+                          MIDk to the phase in a floating well (LWk).
 ========================= ======================================================================
 
 All MIMs are one unit, 26.31 um square, because Magic's generator draws at most 30 um a side. The
@@ -80,7 +81,7 @@ One level up (pump_branch_wells) each branch gets:
 element                      value
 ============================ =====================================================================
 WELLk to VSS                 sky130_fd_pr__model__parasitic__diode_pd2nw, area 70.75, perim 52.1
-Nk and MIDk to VSS (k=2..9)  the same model with each stack's drawn well: 14.80/15.82 (stage 2),
+Nk and LWk to VSS (k=2..9)   the same model with each stack's drawn well: 14.80/15.82 (stage 2),
                              33.04/27.82 (3), 16.45/16.90 (4), 18.73/18.40 (5), 27.85/24.40 (6),
                              46.09/36.40 (7), 19.61/18.98 (8), 22.65/20.98 (9) um2/um
 bottom plates                3 % of each 1.4 pF unit: 42 fF on PHA for C1, 84 fF on MIDk for each
@@ -137,12 +138,19 @@ voltage across it, the same on both sides.
 
 Each half of a pair is therefore a stack of diode-connected pfet_g5v0d10v5 devices in series, 0.42
 um wide, conducting forward in weak inversion: the upper stack from Nk down to MIDk with its n-well
-on Nk, the lower stack from MIDk down to the phase with its n-well on MIDk. Both stacks are the
-same device, each with its well on its own top node, so at DC the two currents balance only with
-MIDk at half the pair's voltage, whatever that voltage is. The drawn stacks also replace the
-matched junctions: the last diffusion of the upper stack, at MIDk in a well on Nk, is a p+/n-well
-junction from MIDk to Nk, and the last of the lower stack is one from the phase to MIDk, so MIDk
-cannot be driven more than a junction drop beyond its plates.
+on Nk, the lower stack from MIDk down to the phase in an n-well of its own (LWk) that floats, as
+the pump diodes' wells do. That well charges through the p+ diffusion at MIDk and sits a small
+forward drop below MIDk, set by its own leakage to the substrate, so at DC both stacks see their
+source on their well and the two currents balance only with MIDk at half the pair's voltage,
+whatever that voltage is. The last diffusion of the upper stack, at MIDk in a well on Nk, is a
+p+/n-well junction from MIDk to Nk, so MIDk cannot rise more than a junction drop above Nk.
+
+The lower stack's well first sat on MIDk. While a pair is still uncharged, a falling phase pulls
+MIDk about 0.1 V below ground, and that well's diode to the substrate was then forward biased. The
+whole-IP runs at ss_2v7_m40 stopped with "timestep too small" at such edges in five to six of the
+30 mismatch samples, and ended in all of them with the floating well (doc/simulation.rst, step
+collapse). A floating well stays charged when MIDk falls, so no well of the pump is forward biased
+to the substrate.
 
 A stack's current rises tenfold for every 0.35 V (two devices) to 0.8 V (four devices) more across
 it, and fifty to eighty times with each device fewer, so the number of devices and their length
@@ -164,7 +172,7 @@ stage   mean pair    devices x L  stack current at the   the same, ss, 125 C    
 ======= ============ ============ ====================== ========================= ===============
 
 The stack currents are those of one stack alone at half the pair voltage of the pump_dc run
-(scratch deck, gmin 1e-15); the leakage is that of the lower stack's well diode on MIDk, as pump_dc
+(scratch deck, gmin 1e-15); the leakage is that of the lower stack's well diode, then on MIDk, as pump_dc
 prints it. At ff_3v6_125 each stack carries 71 to 220 times the leakage of its middle node, and
 still 13 to 39 times at the slow process and 125 C, which is on no sign-off corner. Long channels
 were preferred where a choice existed, because they spread less between ss and ff (L = 1 um
@@ -224,6 +232,14 @@ junction, so the devices alone do not set the split there (up to 0.48 V off the 
 -40 C, so there the split of the start-up, which the capacitors set, stands for the whole run. The free
 point at ss_2v7_m40 is found by ngspice's transient operating point, after gmin and source
 stepping fail; the held points converge directly at every corner.
+
+With the lower stacks in floating wells and the cell extracted, pump_dc at 125 C gave mim_dc_max
+3.477, 3.584 and 3.415 V at tt_3v3_27, ss_2v7_m40 and ff_3v6_125, every time on the upper half of
+stage 9 (`signoff sim signoff/hoylift.toml pump_dc --corner tt_3v3_27,ss_2v7_m40,ff_3v6_125 --at
+temp=125 --samples 0 -j 2`). The middle nodes now sit up to 206 mV below the half point
+(mid_err_max_mv), because each lower stack's well rests a forward drop below MIDk, which lowers
+the stack's threshold, and the well diode draws up to 46.9 pA from MIDk. The table above was made
+with the wells on MIDk.
 
 The first cut's pair, with its middle node held by the two 1 um2 junctions, could not be brought to
 an operating point or through a long-step run in this deck (gmin and source stepping fail, and a

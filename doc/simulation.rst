@@ -386,7 +386,8 @@ instant, while symmetric junction areas in the stack devices do not help.
    vhv_mean 7.952 to 8.017 V and start-up 4.06 to 4.08 us, in 208 to 226 s of CPU, and sample 1 gave
    7.977 V against 7.981 V before. Such a well charges to its highest diffusion less a junction
    drop and stays there when MIDk is pulled below ground, so no well diode is forward biased. This
-   is the design step taken next: the wells become ports of pump_branch, drawn apart from MIDk.
+   step was taken: each lower stack's well is a port of pump_branch (LW2 to LW9), drawn with its
+   n-tap ring apart from MIDk, and carries its well diode one level up (doc/pump_branch.rst).
 
 The mismatch row and step_collapse stay open in signoff/pending.
 

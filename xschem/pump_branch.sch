@@ -36,11 +36,19 @@ C {devices/iopin.sym} -400 -80 0 0 {name=p29 lab=MID6}
 C {devices/iopin.sym} -400 -40 0 0 {name=p30 lab=MID7}
 C {devices/iopin.sym} -400 0 0 0 {name=p31 lab=MID8}
 C {devices/iopin.sym} -400 40 0 0 {name=p32 lab=MID9}
+C {devices/iopin.sym} -400 80 0 0 {name=p33 lab=LW2}
+C {devices/iopin.sym} -400 120 0 0 {name=p34 lab=LW3}
+C {devices/iopin.sym} -400 160 0 0 {name=p35 lab=LW4}
+C {devices/iopin.sym} -400 200 0 0 {name=p36 lab=LW5}
+C {devices/iopin.sym} -400 240 0 0 {name=p37 lab=LW6}
+C {devices/iopin.sym} -400 280 0 0 {name=p38 lab=LW7}
+C {devices/iopin.sym} -400 320 0 0 {name=p39 lab=LW8}
+C {devices/iopin.sym} -400 360 0 0 {name=p40 lab=LW9}
 T {pump diodes pfet_g5v0d10v5 20/0.5, each in its own floating n-well WELLk, brought out as a port} 0 -300 0 0 0.2 0.2 {}
 T {the n-well-to-substrate diodes, the bottom-plate and the wire estimates sit one level up (hoylift.spice, benches)} 0 -280 0 0 0.2 0.2 {}
 T {pump capacitors 1.4 pF per stage from 26.31 um cap_mim_m3_1 units: stage 1 one unit, stages 2 to 9 two units in series with two more} 0 -260 0 0 0.2 0.2 {}
 T {middle node MIDk of each pair held at half the pair's voltage by two equal stacks of diode-connected pfet_g5v0d10v5 (0.42 um wide)} 0 -240 0 0 0.2 0.2 {}
-T {upper stack from Nk to MIDk in a well on Nk; lower stack from MIDk to the phase in a well on MIDk} 0 -220 0 0 0.2 0.2 {}
+T {upper stack from Nk to MIDk in a well on Nk; lower stack from MIDk to the phase in a floating well LWk, brought out as a port} 0 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=0.5 W=20 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VIN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=N1}
@@ -204,12 +212,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 950 0 0 {name=ML2_1 L=1.0 W=0.42 nf=1 mu
 C {devices/lab_pin.sym} 320 920 0 0 {name=l115 lab=MID2}
 C {devices/lab_pin.sym} 280 950 0 0 {name=l116 lab=l2_1}
 C {devices/lab_pin.sym} 320 980 0 0 {name=l117 lab=l2_1}
-C {devices/lab_pin.sym} 320 950 0 0 {name=l118 lab=MID2}
+C {devices/lab_pin.sym} 320 950 0 0 {name=l118 lab=LW2}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1050 0 0 {name=ML2_2 L=1.0 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1020 0 0 {name=l119 lab=l2_1}
 C {devices/lab_pin.sym} 280 1050 0 0 {name=l120 lab=PHB}
 C {devices/lab_pin.sym} 320 1080 0 0 {name=l121 lab=PHB}
-C {devices/lab_pin.sym} 320 1050 0 0 {name=l122 lab=MID2}
+C {devices/lab_pin.sym} 320 1050 0 0 {name=l122 lab=LW2}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 650 0 0 {name=MU3_1 L=4.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 620 0 0 {name=l123 lab=N3}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l124 lab=u3_1}
@@ -224,12 +232,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 950 0 0 {name=ML3_1 L=4.0 W=0.42 nf=1 mu
 C {devices/lab_pin.sym} 620 920 0 0 {name=l131 lab=MID3}
 C {devices/lab_pin.sym} 580 950 0 0 {name=l132 lab=l3_1}
 C {devices/lab_pin.sym} 620 980 0 0 {name=l133 lab=l3_1}
-C {devices/lab_pin.sym} 620 950 0 0 {name=l134 lab=MID3}
+C {devices/lab_pin.sym} 620 950 0 0 {name=l134 lab=LW3}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1050 0 0 {name=ML3_2 L=4.0 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1020 0 0 {name=l135 lab=l3_1}
 C {devices/lab_pin.sym} 580 1050 0 0 {name=l136 lab=PHA}
 C {devices/lab_pin.sym} 620 1080 0 0 {name=l137 lab=PHA}
-C {devices/lab_pin.sym} 620 1050 0 0 {name=l138 lab=MID3}
+C {devices/lab_pin.sym} 620 1050 0 0 {name=l138 lab=LW3}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 650 0 0 {name=MU4_1 L=0.75 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 920 620 0 0 {name=l139 lab=N4}
 C {devices/lab_pin.sym} 880 650 0 0 {name=l140 lab=u4_1}
@@ -249,17 +257,17 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1050 0 0 {name=ML4_1 L=0.75 W=0.42 nf=1 
 C {devices/lab_pin.sym} 920 1020 0 0 {name=l151 lab=MID4}
 C {devices/lab_pin.sym} 880 1050 0 0 {name=l152 lab=l4_1}
 C {devices/lab_pin.sym} 920 1080 0 0 {name=l153 lab=l4_1}
-C {devices/lab_pin.sym} 920 1050 0 0 {name=l154 lab=MID4}
+C {devices/lab_pin.sym} 920 1050 0 0 {name=l154 lab=LW4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1150 0 0 {name=ML4_2 L=0.75 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1120 0 0 {name=l155 lab=l4_1}
 C {devices/lab_pin.sym} 880 1150 0 0 {name=l156 lab=l4_2}
 C {devices/lab_pin.sym} 920 1180 0 0 {name=l157 lab=l4_2}
-C {devices/lab_pin.sym} 920 1150 0 0 {name=l158 lab=MID4}
+C {devices/lab_pin.sym} 920 1150 0 0 {name=l158 lab=LW4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1250 0 0 {name=ML4_3 L=0.75 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1220 0 0 {name=l159 lab=l4_2}
 C {devices/lab_pin.sym} 880 1250 0 0 {name=l160 lab=PHB}
 C {devices/lab_pin.sym} 920 1280 0 0 {name=l161 lab=PHB}
-C {devices/lab_pin.sym} 920 1250 0 0 {name=l162 lab=MID4}
+C {devices/lab_pin.sym} 920 1250 0 0 {name=l162 lab=LW4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 650 0 0 {name=MU5_1 L=1.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 620 0 0 {name=l163 lab=N5}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l164 lab=u5_1}
@@ -279,17 +287,17 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1050 0 0 {name=ML5_1 L=1.0 W=0.42 nf=1 
 C {devices/lab_pin.sym} 1220 1020 0 0 {name=l175 lab=MID5}
 C {devices/lab_pin.sym} 1180 1050 0 0 {name=l176 lab=l5_1}
 C {devices/lab_pin.sym} 1220 1080 0 0 {name=l177 lab=l5_1}
-C {devices/lab_pin.sym} 1220 1050 0 0 {name=l178 lab=MID5}
+C {devices/lab_pin.sym} 1220 1050 0 0 {name=l178 lab=LW5}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1150 0 0 {name=ML5_2 L=1.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1120 0 0 {name=l179 lab=l5_1}
 C {devices/lab_pin.sym} 1180 1150 0 0 {name=l180 lab=l5_2}
 C {devices/lab_pin.sym} 1220 1180 0 0 {name=l181 lab=l5_2}
-C {devices/lab_pin.sym} 1220 1150 0 0 {name=l182 lab=MID5}
+C {devices/lab_pin.sym} 1220 1150 0 0 {name=l182 lab=LW5}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1250 0 0 {name=ML5_3 L=1.0 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1220 0 0 {name=l183 lab=l5_2}
 C {devices/lab_pin.sym} 1180 1250 0 0 {name=l184 lab=PHA}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l185 lab=PHA}
-C {devices/lab_pin.sym} 1220 1250 0 0 {name=l186 lab=MID5}
+C {devices/lab_pin.sym} 1220 1250 0 0 {name=l186 lab=LW5}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 650 0 0 {name=MU6_1 L=2.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 620 0 0 {name=l187 lab=N6}
 C {devices/lab_pin.sym} 1480 650 0 0 {name=l188 lab=u6_1}
@@ -309,17 +317,17 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1050 0 0 {name=ML6_1 L=2.0 W=0.42 nf=1 
 C {devices/lab_pin.sym} 1520 1020 0 0 {name=l199 lab=MID6}
 C {devices/lab_pin.sym} 1480 1050 0 0 {name=l200 lab=l6_1}
 C {devices/lab_pin.sym} 1520 1080 0 0 {name=l201 lab=l6_1}
-C {devices/lab_pin.sym} 1520 1050 0 0 {name=l202 lab=MID6}
+C {devices/lab_pin.sym} 1520 1050 0 0 {name=l202 lab=LW6}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1150 0 0 {name=ML6_2 L=2.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1120 0 0 {name=l203 lab=l6_1}
 C {devices/lab_pin.sym} 1480 1150 0 0 {name=l204 lab=l6_2}
 C {devices/lab_pin.sym} 1520 1180 0 0 {name=l205 lab=l6_2}
-C {devices/lab_pin.sym} 1520 1150 0 0 {name=l206 lab=MID6}
+C {devices/lab_pin.sym} 1520 1150 0 0 {name=l206 lab=LW6}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1250 0 0 {name=ML6_3 L=2.0 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1220 0 0 {name=l207 lab=l6_2}
 C {devices/lab_pin.sym} 1480 1250 0 0 {name=l208 lab=PHB}
 C {devices/lab_pin.sym} 1520 1280 0 0 {name=l209 lab=PHB}
-C {devices/lab_pin.sym} 1520 1250 0 0 {name=l210 lab=MID6}
+C {devices/lab_pin.sym} 1520 1250 0 0 {name=l210 lab=LW6}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 650 0 0 {name=MU7_1 L=4.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 620 0 0 {name=l211 lab=N7}
 C {devices/lab_pin.sym} 1780 650 0 0 {name=l212 lab=u7_1}
@@ -339,17 +347,17 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1050 0 0 {name=ML7_1 L=4.0 W=0.42 nf=1 
 C {devices/lab_pin.sym} 1820 1020 0 0 {name=l223 lab=MID7}
 C {devices/lab_pin.sym} 1780 1050 0 0 {name=l224 lab=l7_1}
 C {devices/lab_pin.sym} 1820 1080 0 0 {name=l225 lab=l7_1}
-C {devices/lab_pin.sym} 1820 1050 0 0 {name=l226 lab=MID7}
+C {devices/lab_pin.sym} 1820 1050 0 0 {name=l226 lab=LW7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1150 0 0 {name=ML7_2 L=4.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1120 0 0 {name=l227 lab=l7_1}
 C {devices/lab_pin.sym} 1780 1150 0 0 {name=l228 lab=l7_2}
 C {devices/lab_pin.sym} 1820 1180 0 0 {name=l229 lab=l7_2}
-C {devices/lab_pin.sym} 1820 1150 0 0 {name=l230 lab=MID7}
+C {devices/lab_pin.sym} 1820 1150 0 0 {name=l230 lab=LW7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1250 0 0 {name=ML7_3 L=4.0 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1220 0 0 {name=l231 lab=l7_2}
 C {devices/lab_pin.sym} 1780 1250 0 0 {name=l232 lab=PHA}
 C {devices/lab_pin.sym} 1820 1280 0 0 {name=l233 lab=PHA}
-C {devices/lab_pin.sym} 1820 1250 0 0 {name=l234 lab=MID7}
+C {devices/lab_pin.sym} 1820 1250 0 0 {name=l234 lab=LW7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 650 0 0 {name=MU8_1 L=0.75 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 620 0 0 {name=l235 lab=N8}
 C {devices/lab_pin.sym} 2080 650 0 0 {name=l236 lab=u8_1}
@@ -374,22 +382,22 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1150 0 0 {name=ML8_1 L=0.75 W=0.42 nf=1
 C {devices/lab_pin.sym} 2120 1120 0 0 {name=l251 lab=MID8}
 C {devices/lab_pin.sym} 2080 1150 0 0 {name=l252 lab=l8_1}
 C {devices/lab_pin.sym} 2120 1180 0 0 {name=l253 lab=l8_1}
-C {devices/lab_pin.sym} 2120 1150 0 0 {name=l254 lab=MID8}
+C {devices/lab_pin.sym} 2120 1150 0 0 {name=l254 lab=LW8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1250 0 0 {name=ML8_2 L=0.75 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1220 0 0 {name=l255 lab=l8_1}
 C {devices/lab_pin.sym} 2080 1250 0 0 {name=l256 lab=l8_2}
 C {devices/lab_pin.sym} 2120 1280 0 0 {name=l257 lab=l8_2}
-C {devices/lab_pin.sym} 2120 1250 0 0 {name=l258 lab=MID8}
+C {devices/lab_pin.sym} 2120 1250 0 0 {name=l258 lab=LW8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1350 0 0 {name=ML8_3 L=0.75 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1320 0 0 {name=l259 lab=l8_2}
 C {devices/lab_pin.sym} 2080 1350 0 0 {name=l260 lab=l8_3}
 C {devices/lab_pin.sym} 2120 1380 0 0 {name=l261 lab=l8_3}
-C {devices/lab_pin.sym} 2120 1350 0 0 {name=l262 lab=MID8}
+C {devices/lab_pin.sym} 2120 1350 0 0 {name=l262 lab=LW8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1450 0 0 {name=ML8_4 L=0.75 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1420 0 0 {name=l263 lab=l8_3}
 C {devices/lab_pin.sym} 2080 1450 0 0 {name=l264 lab=PHB}
 C {devices/lab_pin.sym} 2120 1480 0 0 {name=l265 lab=PHB}
-C {devices/lab_pin.sym} 2120 1450 0 0 {name=l266 lab=MID8}
+C {devices/lab_pin.sym} 2120 1450 0 0 {name=l266 lab=LW8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 650 0 0 {name=MU9_1 L=1.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 620 0 0 {name=l267 lab=N9}
 C {devices/lab_pin.sym} 2380 650 0 0 {name=l268 lab=u9_1}
@@ -414,20 +422,20 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1150 0 0 {name=ML9_1 L=1.0 W=0.42 nf=1 
 C {devices/lab_pin.sym} 2420 1120 0 0 {name=l283 lab=MID9}
 C {devices/lab_pin.sym} 2380 1150 0 0 {name=l284 lab=l9_1}
 C {devices/lab_pin.sym} 2420 1180 0 0 {name=l285 lab=l9_1}
-C {devices/lab_pin.sym} 2420 1150 0 0 {name=l286 lab=MID9}
+C {devices/lab_pin.sym} 2420 1150 0 0 {name=l286 lab=LW9}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1250 0 0 {name=ML9_2 L=1.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1220 0 0 {name=l287 lab=l9_1}
 C {devices/lab_pin.sym} 2380 1250 0 0 {name=l288 lab=l9_2}
 C {devices/lab_pin.sym} 2420 1280 0 0 {name=l289 lab=l9_2}
-C {devices/lab_pin.sym} 2420 1250 0 0 {name=l290 lab=MID9}
+C {devices/lab_pin.sym} 2420 1250 0 0 {name=l290 lab=LW9}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1350 0 0 {name=ML9_3 L=1.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1320 0 0 {name=l291 lab=l9_2}
 C {devices/lab_pin.sym} 2380 1350 0 0 {name=l292 lab=l9_3}
 C {devices/lab_pin.sym} 2420 1380 0 0 {name=l293 lab=l9_3}
-C {devices/lab_pin.sym} 2420 1350 0 0 {name=l294 lab=MID9}
+C {devices/lab_pin.sym} 2420 1350 0 0 {name=l294 lab=LW9}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1450 0 0 {name=ML9_4 L=1.0 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1420 0 0 {name=l295 lab=l9_3}
 C {devices/lab_pin.sym} 2380 1450 0 0 {name=l296 lab=PHA}
 C {devices/lab_pin.sym} 2420 1480 0 0 {name=l297 lab=PHA}
-C {devices/lab_pin.sym} 2420 1450 0 0 {name=l298 lab=MID9}
+C {devices/lab_pin.sym} 2420 1450 0 0 {name=l298 lab=LW9}
 T {stacks (devices per half, L in um): stage 2: 2 x 1.0, stage 3: 2 x 4.0, stage 4: 3 x 0.75, stage 5: 3 x 1.0, stage 6: 3 x 2.0, stage 7: 3 x 4.0, stage 8: 4 x 0.75, stage 9: 4 x 1.0} 0 1700 0 0 0.2 0.2 {}
