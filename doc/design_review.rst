@@ -61,7 +61,7 @@ Findings of the first review
        wells keep their charge for milliseconds), and held to the start-up limit by the
        project's row restart_time (case C1).
      - stress t_restart_us at every corner
-     - met: 4.59 us at ss_2v7_m40, 2.28 us at tt_3v3_27, 1.65 us at ff_3v6_125 (make datasheet runs)
+     - met: 4.53 us at ss_2v7_m40, 2.28 us at tt_3v3_27, 1.65 us at ff_3v6_125 (make datasheet runs)
    * - R6
      - RST_N in ON turned the low side on while the high side was still on.
      - serious
@@ -101,7 +101,7 @@ Findings of the first review
      - Diode-connected PMOS stacks from each plate to the middle node (D9); each MIM's voltage is
        printed.
      - stress mim_v_max; pump_dc mim_dc_max at 125 C
-     - fixed: stress at most 4.24 V, hot DC at most 3.38 V, at three corners
+     - fixed: stress at most 4.21 V, hot DC at most 3.58 V, at three corners
    * - R12
      - CPU time of the whole-IP runs unmeasured.
      - minor
@@ -125,7 +125,7 @@ Cases of the second reading
      - A restart from 0 V with charged wells can miss the 10 us start-up limit, and no row held it.
      - Project row restart_time, max 10 us, on stress t_restart_us at every corner.
      - stress
-     - met at three corners (at most 4.59 us)
+     - met at three corners (at most 4.53 us)
    * - C2
      - Ripple is larger with the switch open (21.5 pF) than closed, and top measured only closed.
      - top raises PROG after a regulation window with the switch open that follows READY, and
@@ -193,8 +193,10 @@ row says otherwise.
        stalled at 1.0565 us in the same kind of event, where the lower bias stacks' n-wells on the
        middle nodes go into forward bias to the substrate (removing those well diodes lets sample 8
        pass). reltol 2e-3 carries the stress run (doc/simulation.rst). With the bridge into the
-       sequencer on one threshold (E1), samples 8, 9, 17, 24 and 28 stop and sample 12 does not end
-       in 8 minutes; 24 samples regulate at 7.937 to 8.031 V (make datasheet runs).
+       sequencer on one threshold (E1), samples 8, 9, 17, 24 and 28 stopped and sample 12 did not
+       end in 8 minutes. The lower stacks then moved into floating wells of their own, which
+       carried those six through; samples 5, 10 and 30 now stop at 1.031 us and sample 28 does not
+       end, and 26 samples regulate at 7.933 to 8.030 V (make datasheet runs).
      - top and stress at three corners; the 30 samples
      - see the mismatch row and signoff/pending step_collapse
    * - D3
@@ -214,14 +216,14 @@ row says otherwise.
      - No res_xhigh_po outside the divider; stress prints node_v_max and node_v_min and fails
        outside -2 to 20 V.
      - stress at three corners
-     - fixed: nodes stay within -1.05 and 9.69 V
+     - fixed: nodes stay within -0.98 and 9.69 V
    * - D5
      - Stage 4's single MIM reached 4.998 V.
      - serious
      - Stages 2 to 9 in series pairs (1.4 pF net per stage); project row mim_voltage (stress
        mim_v_max, 5.0 V).
      - stress mim_v_max; pump_branch bench
-     - fixed: at most 4.24 V at three corners through the restart (set by the divider's own MIM);
+     - fixed: at most 4.21 V at three corners through the restart (set by the divider's own MIM);
        pump MIMs at most 3.77 V in the pump_branch bench
    * - D6
      - With a 5 ns largest step top ended with READY low.
@@ -245,14 +247,14 @@ row says otherwise.
      - Not done. Metering the charge in regulation would need a pump that fires part of itself per
        slot; the restart at ss_2v7_m40 (4.46 us) leaves room for it.
      - top ripple_pp; stress t_restart_us
-     - open goal: ripple_pp 0.111 V at ff_3v6_125, 0.161 V at tt_3v3_27 (stretch row only)
+     - open goal: ripple_pp 0.110 V at ff_3v6_125, 0.142 V at tt_3v3_27 (stretch row only)
    * - D9
      - Series MIM middle nodes drift hot on junction leakage until one MIM holds the whole stage.
      - serious
      - Each half of a pair has a stack of diode-connected 0.42 um pfet_g5v0d10v5 in weak inversion,
        71 to 220 times the middle node's leakage at 125 C, 0.4 % of the branch current.
      - project row mim_dc_hot (pump_dc mim_dc_max, 4.5 V at 125 C)
-     - fixed: 3.26 to 3.38 V at 125 C at three corners
+     - fixed: 3.42 to 3.58 V at 125 C at three corners (lower stacks in floating wells)
    * - D10
      - LVS and the well diodes of the drawn pump exclude each other.
      - serious

@@ -206,7 +206,9 @@ unknown state, and Icarus saw a positive edge at 0 to X and again at X to 1. A c
 same bridge counted two edges for every rising edge of a 1 ns clock, and one edge with in_low equal
 to in_high. At ff_3v6_125 the whole-IP run took 101.4 ns, so whether an edge was counted twice
 depended on the time steps. The bridge now has one threshold (spice/hoylift.spice), and the
-agreement at tt_3v3_27 went from 4.56 % to 2.19 %.
+agreement at tt_3v3_27 went from 4.56 % to 2.19 %. With the lower bias stacks in floating wells
+(doc/pump_branch.rst) the model run of `make datasheet` at tt_3v3_27 gave 2.234 us against 2.207 us,
+1.25 %.
 
 What the model leaves out
 -------------------------

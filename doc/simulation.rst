@@ -212,8 +212,9 @@ Run time
 
 The CPU seconds below are ngspice's own "Total analysis time" of runs with the core (pump_branch
 and phase_driver) extracted and the settings above, from the runs of `make datasheet
-DATASHEET_JOBS=6` (`signoff sim signoff/hoylift.toml BENCH --corner tt_3v3_27,ss_2v7_m40,ff_3v6_125
---samples 0 -j 6` for each bench in turn, so three runs shared the eight cores at a time). The time
+DATASHEET_JOBS=8` at commit 2dc2621 (`signoff sim signoff/hoylift.toml BENCH --corner
+tt_3v3_27,ss_2v7_m40,ff_3v6_125 --samples 0 -j 8` for each bench in turn, so three runs shared the
+eight cores at a time). The time
 points are accepted points, with the rejected ones after the plus. The model bench's four ngspice
 runs are given apart; the flow's figure is the user and system time of its tools, as the flow
 bench prints it.
@@ -227,36 +228,36 @@ bench prints it.
      - CPU (s)
    * - top
      - tt_3v3_27
-     - 24021 + 9582
-     - 125
+     - 24002 + 9597
+     - 134
    * - top
      - ss_2v7_m40
-     - 32961 + 13078
+     - 32689 + 12962
      - 179
    * - top
      - ff_3v6_125
-     - 20917 + 8871
-     - 115
+     - 20911 + 8847
+     - 117
    * - stress
      - tt_3v3_27
-     - 42915 + 17001
-     - 190
+     - 43005 + 17148
+     - 195
    * - stress
      - ss_2v7_m40
-     - 58473 + 23366
-     - 253
+     - 58325 + 23465
+     - 261
    * - stress
      - ff_3v6_125
-     - 37484 + 15513
+     - 37609 + 15588
      - 171
    * - model (pump ramp, comparator, switch, whole-IP start-up)
      - tt_3v3_27
      -
-     - 21 + 6 + 1 + 44
+     - 21 + 7 + 1 + 46
    * - flow (OpenROAD and OpenSTA, CPU of the script)
      - none
      -
-     - 82
+     - 81
    * - seq (Icarus)
      - none
      -
@@ -387,7 +388,12 @@ instant, while symmetric junction areas in the stack devices do not help.
    7.977 V against 7.981 V before. Such a well charges to its highest diffusion less a junction
    drop and stays there when MIDk is pulled below ground, so no well diode is forward biased. This
    step was taken: each lower stack's well is a port of pump_branch (LW2 to LW9), drawn with its
-   n-tap ring apart from MIDk, and carries its well diode one level up (doc/pump_branch.rst).
+   n-tap ring apart from MIDk, and carries its well diode one level up (doc/pump_branch.rst). With
+   the drawn and extracted cell, the 30 samples (`signoff sim signoff/hoylift.toml top --corner
+   ss_2v7_m40 --samples 30 -j 6`) gave 26 that regulate at 7.933 to 8.030 V. Samples 5, 10 and 30
+   stop with "timestep too small" at 1.031 us, again naming en_b of the clock driver, and sample 28
+   does not end within 8 minutes. The floating wells cure the stalls that they were tried on, and
+   others remain at another edge of the start-up, so the cause is not found.
 
 The mismatch row and step_collapse stay open in signoff/pending.
 

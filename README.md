@@ -26,7 +26,7 @@ closes the switch. Every analog device is a 5 V device.
 
 ## Results
 
-Every figure below comes from the runs of `make datasheet DATASHEET_JOBS=6` (build/datasheet/, one
+Every figure below comes from the runs of `make datasheet DATASHEET_JOBS=8` at commit 2dc2621 (build/datasheet/, one
 `signoff sim signoff/hoylift.toml BENCH ...` a bench, commands in doc/datasheet_figures.rst). The
 whole-IP figures come from the whole IP with the core (both pump branches and both phase drivers)
 extracted from its layout and every other cell as its schematic (xschem netlists with estimated
@@ -36,35 +36,35 @@ the full tables and plots.
 | row (limit) | tt_3v3_27 | ss_2v7_m40 | ff_3v6_125 | bench |
 |---|---|---|---|---|
 | function: READY, no FAULT, VOUT above 7.6 V (1) | 1 | 1 | 1 | top |
-| mean VHV, switch closed (7.76 to 8.24 V) | 8.018 | 7.987 | 7.992 | top |
-| mean VHV after PROG falls (7.76 to 8.24 V, own row) | 8.023 | 8.002 | 8.002 | top |
-| ripple, larger of switch open and closed (0.25 V; stretch 0.10 V) | 0.161 | 0.079 | 0.111 | top |
-| start-up, EN to VHV at 7.6 V (10 us) | 2.21 | 4.09 | 1.61 | top |
-| highest VHV (8.5 V) | 8.085 | 8.038 | 8.065 | top |
-| VHV minus switch gate before the command (0.5 V) | 0.077 | 0.093 | 0.063 | top |
-| switch command to VOUT at 7.6 V (3 us) | 0.63 | 1.08 | 0.54 | top |
-| supply current at typical (0.7 mA, stretch 0.35 mA) | 0.354 | | | top |
-| mismatch, mean VHV of 30 samples (7.68 to 8.32 V) | | 7.937 to 8.031 (24 samples), 6 without a figure | | top |
-| largest abs Vgs (5.5 V) | 4.38 | 4.28 | 4.39 | stress |
-| largest abs Vds (10.5 V) | 8.16 | 8.02 | 8.12 | stress |
-| largest MIM voltage (5.0 V, own row) | 4.24 | 4.12 | 4.21 | stress |
-| restart after a shut-down, EN to 7.6 V (10 us, own row) | 2.28 | 4.59 | 1.65 | stress |
-| largest MIM DC voltage at 125 C (4.5 V, own row) | 3.28 | 3.38 | 3.26 | pump_dc |
+| mean VHV, switch closed (7.76 to 8.24 V) | 8.036 | 7.986 | 7.999 | top |
+| mean VHV after PROG falls (7.76 to 8.24 V, own row) | 8.029 | 7.991 | 8.019 | top |
+| ripple, larger of switch open and closed (0.25 V; stretch 0.10 V) | 0.142 | 0.076 | 0.110 | top |
+| start-up, EN to VHV at 7.6 V (10 us) | 2.21 | 4.06 | 1.61 | top |
+| highest VHV (8.5 V) | 8.114 | 8.031 | 8.077 | top |
+| VHV minus switch gate before the command (0.5 V) | 0.076 | 0.094 | 0.060 | top |
+| switch command to VOUT at 7.6 V (3 us) | 0.63 | 1.06 | 0.53 | top |
+| supply current at typical (0.7 mA, stretch 0.35 mA) | 0.297 | | | top |
+| mismatch, mean VHV of 30 samples (7.68 to 8.32 V) | | 7.933 to 8.030 (26 samples), 4 without a figure | | top |
+| largest abs Vgs (5.5 V) | 4.39 | 4.26 | 4.41 | stress |
+| largest abs Vds (10.5 V) | 8.08 | 8.01 | 8.11 | stress |
+| largest MIM voltage (5.0 V, own row) | 4.21 | 4.12 | 4.21 | stress |
+| restart after a shut-down, EN to 7.6 V (10 us, own row) | 2.28 | 4.53 | 1.65 | stress |
+| largest MIM DC voltage at 125 C (4.5 V, own row) | 3.48 | 3.58 | 3.42 | pump_dc |
 | shifter and switch from VHV, closed, 125 C (0.5 uA) | 0.013 | 0.007 | 0.027 | leak |
 | shifter and switch from VHV, open, 125 C (0.5 uA) | 0.016 | 0.014 | 0.020 | leak |
-| model start-up against the transistors (15 %) | 2.19 % (model 2.256 us, transistors 2.208 us) | | | model |
+| model start-up against the transistors (15 %) | 1.25 % (model 2.234 us, transistors 2.207 us) | | | model |
 | failed checks of the sequencer's testbench (0) | 0 of 25984 | | | seq |
 | outputs unknown after a reset (0) | 0 of 182 | | | seq |
 | routing and DRC violations of the sequencer's flow (0) | 0 | | | flow |
 | worst slack, slow and fast Liberty with 5 % derate (0 ns) | 0.826 (ss), 0.095 (ff) | | | flow |
 
-The mismatch samples come from `signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 6`.
-Samples 8, 9, 17, 24 and 28 stop with "timestep too small" at a phase edge early in the
-start-up and sample 12 does not end within the bench's time limit, so the mismatch row stays open
+The mismatch samples come from `signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 8`.
+Samples 5, 10 and 30 stop with "timestep too small" at a phase edge early in the start-up and
+sample 28 does not end within the bench's time limit, so the mismatch row stays open
 (doc/simulation.rst). pump_dc ran with `--at temp=125` at each corner, and leak at 125 C. The whole-IP decks run
 with reltol 2e-3, which moved vhv_mean at tt_3v3_27 by +56 mV and its ripple from 0.093 to 0.131 V
-against the default tolerances in an earlier run (doc/simulation.rst). The stretch goals of ripple
-(tt_3v3_27 and ff_3v6_125) and of supply current (tt_3v3_27) are missed. The model and seq rows run
+against the default tolerances in an earlier run (doc/simulation.rst). The stretch goal of ripple is
+missed at tt_3v3_27 and ff_3v6_125; that of supply current, judged at tt_3v3_27, is met. The model and seq rows run
 at tt_3v3_27 only, as the specification names them; the seq and flow benches have no analog corner.
 The sequencer takes 144 sky130_fd_sc_hd cells (1672.9 um2) in the flow. The drawn cells are 58,244
 um2 (pump_branch, one of two) and 884 um2 (phase_driver, one of two), as signoff reports them. Rows
