@@ -179,7 +179,7 @@ row says otherwise.
        instead of 18 and 25. KLU was measured in the first cut (20 % faster on 3.2 us) and was not
        taken, since the figures were only checked without it.
      - doc/simulation.rst run-time table; .ci/run prints wall and CPU time
-     - whole CI 119 CPU-minutes (1138 s on eight cores, commit ad86d18), within 150; open: a top
+     - whole CI 125 CPU-minutes (1287 s on eight cores, commit 5b854f8), within 150; open: a top
        run at ss_2v7_m40 takes 179 s against 150 s (signoff/pending cpu_budget)
    * - D2
      - Runs that do not end at ss_2v7_m40 (nominal, 13 of 30 samples, stress at 1.53 us).

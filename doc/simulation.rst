@@ -295,9 +295,9 @@ With a time limit of 5 minutes, the top run at ss_2v7_m40 was stopped while six 
 machine, so the limits of top and stress are 8 minutes. CI runs 33 top runs, 3 stress runs, the leak,
 pump_dc, model, seq and flow benches, the block benches of the drawn cells and the four planted
 faults. The wall and CPU time of CI are printed at the end of every .ci/run. In a fresh clone at
-commit ad86d18 with an empty HOME, .ci/run took 1138 s of wall time on eight cores and 7132 s of
-CPU (119 CPU-minutes), about 60 minutes on two cores. Six of its mismatch samples stopped early or
-at their limit, so a CI whose samples all ran to their end would take about 10 CPU-minutes more.
+commit 5b854f8 with an empty HOME, .ci/run took 1287 s of wall time on eight cores and 7471 s of
+CPU (125 CPU-minutes), about 63 minutes on two cores. Four of its mismatch samples stopped early or
+at their limit, so a CI whose samples all ran to their end would take about 7 CPU-minutes more.
 Each whole-IP bench has a time limit of 8 minutes, so that a run that crawls
 fails in minutes.
 
