@@ -128,7 +128,7 @@ rect via2 [expr {$xu + 9.2}] [expr {[lindex $ypha 0] + 0.2}] [expr {$xu + 13.8}]
 
 # a bias stack: nf devices of 0.42 um in series in one n-well; gate i to the diffusion after it,
 # the first diffusion to the n-tap ring unless the well floats; returns the x of its first and last
-# diffusion columns and the ring's inner half-width
+# diffusion columns and the ring's outer half-width
 proc bias_stack {xc n L tied} {
     global ys
     set cell [device sky130_fd_pr__pfet_g5v0d10v5 [list w 0.42 l $L nf $n guard 1 topc 1 botc 0]]
