@@ -51,16 +51,16 @@ rtl: $(SEQUENCER)
 logic: $(SEQUENCER)
 	signoff sim $(CONFIG) seq flow --corner tt_3v3_27 --samples 0 -j 1
 
-sim: build
+# every whole-IP run simulates the drawn cells from their layouts
+sim: build $(LAYOUTS)
 	signoff sim $(CONFIG) top --corner $(CORNER) --samples 0 -j 1
 
-mc: build
+mc: build $(LAYOUTS)
 	signoff sim $(CONFIG) top --corner ss_2v7_m40 --samples 30
 
-stress: build
+stress: build $(LAYOUTS)
 	signoff sim $(CONFIG) stress --corner $(CORNER) --samples 0 -j 1
 
-# the drawn cells are simulated as extracted, so their layouts come first
 model: build $(LAYOUTS)
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1
 

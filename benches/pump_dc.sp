@@ -20,7 +20,7 @@ rpha pha_src pha 25
 rphb phb_src phb 25
 vhold vout 0 dc {vout_dc} pwl(0 0 0.5u {vout_dc})
 
-x1 pha phb vin vout 0 w_1 w_2 w_3 w_4 w_5 w_6 w_7 w_8 w_9 w_10 n_1 n_2 n_3 n_4 n_5 n_6 n_7 n_8 n_9 m_2 m_3 m_4 m_5 m_6 m_7 m_8 m_9 lw_2 lw_3 lw_4 lw_5 lw_6 lw_7 lw_8 lw_9 pump_branch
+x1 pha phb vin vout 0 w_1 w_2 w_3 w_4 w_5 w_6 w_7 w_8 w_9 w_10 n_1 n_2 n_3 n_4 n_5 n_6 n_7 n_8 n_9 m_2 m_3 m_4 m_5 m_6 m_7 m_8 m_9 lw_2 lw_3 lw_4 lw_5 lw_6 lw_7 lw_8 lw_9 uw_2 uw_3 uw_4 uw_5 uw_6 uw_7 uw_8 uw_9 pump_branch
 
 * one level up, as in spice/hoylift.spice
 xdw1 0 w_1 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
@@ -33,28 +33,28 @@ xdw7 0 w_7 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
 xdw8 0 w_8 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
 xdw9 0 w_9 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
 xdw10 0 w_10 sky130_fd_pr__model__parasitic__diode_pd2nw area=70.75 perim=52.1
-xdu2 0 n_2 sky130_fd_pr__model__parasitic__diode_pd2nw area=14.8 perim=15.82
+xdu2 0 uw_2 sky130_fd_pr__model__parasitic__diode_pd2nw area=14.8 perim=15.82
 vleak2 lw_2 lw_2_diode 0
 xdl2 0 lw_2_diode sky130_fd_pr__model__parasitic__diode_pd2nw area=14.8 perim=15.82
-xdu3 0 n_3 sky130_fd_pr__model__parasitic__diode_pd2nw area=33.04 perim=27.82
+xdu3 0 uw_3 sky130_fd_pr__model__parasitic__diode_pd2nw area=33.04 perim=27.82
 vleak3 lw_3 lw_3_diode 0
 xdl3 0 lw_3_diode sky130_fd_pr__model__parasitic__diode_pd2nw area=33.04 perim=27.82
-xdu4 0 n_4 sky130_fd_pr__model__parasitic__diode_pd2nw area=16.45 perim=16.9
+xdu4 0 uw_4 sky130_fd_pr__model__parasitic__diode_pd2nw area=16.45 perim=16.9
 vleak4 lw_4 lw_4_diode 0
 xdl4 0 lw_4_diode sky130_fd_pr__model__parasitic__diode_pd2nw area=16.45 perim=16.9
-xdu5 0 n_5 sky130_fd_pr__model__parasitic__diode_pd2nw area=18.73 perim=18.4
+xdu5 0 uw_5 sky130_fd_pr__model__parasitic__diode_pd2nw area=18.73 perim=18.4
 vleak5 lw_5 lw_5_diode 0
 xdl5 0 lw_5_diode sky130_fd_pr__model__parasitic__diode_pd2nw area=18.73 perim=18.4
-xdu6 0 n_6 sky130_fd_pr__model__parasitic__diode_pd2nw area=27.85 perim=24.4
+xdu6 0 uw_6 sky130_fd_pr__model__parasitic__diode_pd2nw area=27.85 perim=24.4
 vleak6 lw_6 lw_6_diode 0
 xdl6 0 lw_6_diode sky130_fd_pr__model__parasitic__diode_pd2nw area=27.85 perim=24.4
-xdu7 0 n_7 sky130_fd_pr__model__parasitic__diode_pd2nw area=46.09 perim=36.4
+xdu7 0 uw_7 sky130_fd_pr__model__parasitic__diode_pd2nw area=46.09 perim=36.4
 vleak7 lw_7 lw_7_diode 0
 xdl7 0 lw_7_diode sky130_fd_pr__model__parasitic__diode_pd2nw area=46.09 perim=36.4
-xdu8 0 n_8 sky130_fd_pr__model__parasitic__diode_pd2nw area=19.61 perim=18.98
+xdu8 0 uw_8 sky130_fd_pr__model__parasitic__diode_pd2nw area=19.61 perim=18.98
 vleak8 lw_8 lw_8_diode 0
 xdl8 0 lw_8_diode sky130_fd_pr__model__parasitic__diode_pd2nw area=19.61 perim=18.98
-xdu9 0 n_9 sky130_fd_pr__model__parasitic__diode_pd2nw area=22.65 perim=20.98
+xdu9 0 uw_9 sky130_fd_pr__model__parasitic__diode_pd2nw area=22.65 perim=20.98
 vleak9 lw_9 lw_9_diode 0
 xdl9 0 lw_9_diode sky130_fd_pr__model__parasitic__diode_pd2nw area=22.65 perim=20.98
 cb1 pha 0 42f

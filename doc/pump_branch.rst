@@ -30,14 +30,15 @@ VIN            in        chain input, VDDIO
 VOUT           out       chain output, VHV
 VSS            inout     substrate (the ring of substrate taps around the cell)
 WELL1..WELL10  inout     floating n-well of M1..M10, for its well-to-substrate diode
-N1..N9         inout     pump nodes; N2..N9 also carry the well of their upper bias stack, N1
-                         only its wire load
+N1..N9         inout     pump nodes, for their wire loads
 MID2..MID9     inout     middle node of each series pair; carries the upper pair's bottom plate
 LW2..LW9       inout     floating n-well of the lower bias stack of stage k, for its
                          well-to-substrate diode
+UW2..UW9       inout     floating n-well of the upper bias stack of stage k, for its
+                         well-to-substrate diode
 ============== ========= ==============================================================
 
-Nothing outside the cell may drive N1..N9, MID2..MID9 or LW2..LW9; they are ports so that the level above can
+Nothing outside the cell may drive N1..N9, MID2..MID9, LW2..LW9 or UW2..UW9; they are ports so that the level above can
 place the well diodes and the parasitic estimates on them (and a bench can hold them, see pump_dc).
 
 Devices
@@ -61,8 +62,8 @@ C2L1/C2L2 .. C9L1/C9L2    lower pair of stage k: two units in parallel, MIDk ove
                           (2.80 pF). In series with the upper pair, 1.40 pF per stage, the same
                           as the single unit of stage 1.
 MU2_1.. / ML2_1..         bias stacks (next section): diode-connected pfet_g5v0d10v5, 0.42 um
-                          wide, upper stack from Nk to MIDk in a well on Nk, lower stack from
-                          MIDk to the phase in a floating well (LWk).
+                          wide, upper stack from Nk to MIDk in a floating well (UWk), lower
+                          stack from MIDk to the phase in a floating well (LWk).
 ========================= ======================================================================
 
 All MIMs are one unit, 26.31 um square, because Magic's generator draws at most 30 um a side. The
@@ -81,7 +82,7 @@ One level up (pump_branch_wells) each branch gets:
 element                      value
 ============================ =====================================================================
 WELLk to VSS                 sky130_fd_pr__model__parasitic__diode_pd2nw, area 70.75, perim 52.1
-Nk and LWk to VSS (k=2..9)   the same model with each stack's drawn well: 14.80/15.82 (stage 2),
+UWk and LWk to VSS (k=2..9)  the same model with each stack's drawn well: 14.80/15.82 (stage 2),
                              33.04/27.82 (3), 16.45/16.90 (4), 18.73/18.40 (5), 27.85/24.40 (6),
                              46.09/36.40 (7), 19.61/18.98 (8), 22.65/20.98 (9) um2/um
 bottom plates                3 % of each 1.4 pF unit: 42 fF on PHA for C1, 84 fF on MIDk for each
@@ -137,20 +138,24 @@ pair of them defines no split. What is needed is a path whose current rises stee
 voltage across it, the same on both sides.
 
 Each half of a pair is therefore a stack of diode-connected pfet_g5v0d10v5 devices in series, 0.42
-um wide, conducting forward in weak inversion: the upper stack from Nk down to MIDk with its n-well
-on Nk, the lower stack from MIDk down to the phase in an n-well of its own (LWk) that floats, as
-the pump diodes' wells do. That well charges through the p+ diffusion at MIDk and sits a small
-forward drop below MIDk, set by its own leakage to the substrate, so at DC both stacks see their
-source on their well and the two currents balance only with MIDk at half the pair's voltage,
-whatever that voltage is. The last diffusion of the upper stack, at MIDk in a well on Nk, is a
-p+/n-well junction from MIDk to Nk, so MIDk cannot rise more than a junction drop above Nk.
+um wide, conducting forward in weak inversion: the upper stack from Nk down to MIDk, the lower
+stack from MIDk down to the phase, each in an n-well of its own (UWk, LWk) that floats, as the pump
+diodes' wells do. Each well charges through the highest p+ diffusion of its stack (Nk for the
+upper one, MIDk for the lower one) and sits a small forward drop below it, set by its own leakage
+to the substrate, so at DC both stacks see their source on their well and the two currents balance
+only with MIDk at half the pair's voltage, whatever that voltage is. No junction clamps MIDk to
+Nk, so the split rests on the capacitors at start-up and on the stacks afterwards (pump_dc and the
+stress run hold it, below).
 
 The lower stack's well first sat on MIDk. While a pair is still uncharged, a falling phase pulls
 MIDk about 0.1 V below ground, and that well's diode to the substrate was then forward biased. The
 whole-IP runs at ss_2v7_m40 stopped with "timestep too small" at such edges in five to six of the
 30 mismatch samples, and ended in all of them with the floating well (doc/simulation.rst, step
-collapse). A floating well stays charged when MIDk falls, so no well of the pump is forward biased
-to the substrate.
+collapse). The upper stacks' wells sat on Nk for the same reason, and a falling phase pulls N7 to
+N9 0.2 to 0.4 V below ground early in the start-up (to -0.94 V on N9 at ss_2v7_m40 in the stress
+run). Three mismatch samples stalled at such an edge at 1.031 us, and a fourth crawled. With the
+upper wells floating too (UWk), no pump node carries a well, so a pump node below ground
+forward-biases no well diode. The stress run measures this as well_fwd_max (doc/simulation.rst).
 
 A stack's current rises tenfold for every 0.35 V (two devices) to 0.8 V (four devices) more across
 it, and fifty to eighty times with each device fewer, so the number of devices and their length
@@ -233,13 +238,14 @@ junction, so the devices alone do not set the split there (up to 0.48 V off the 
 point at ss_2v7_m40 is found by ngspice's transient operating point, after gmin and source
 stepping fail; the held points converge directly at every corner.
 
-With the lower stacks in floating wells and the cell extracted, pump_dc at 125 C gave mim_dc_max
-3.477, 3.584 and 3.415 V at tt_3v3_27, ss_2v7_m40 and ff_3v6_125, every time on the upper half of
-stage 9 (`signoff sim signoff/hoylift.toml pump_dc --corner tt_3v3_27,ss_2v7_m40,ff_3v6_125 --at
-temp=125 --samples 0 -j 2`). The middle nodes now sit up to 206 mV below the half point
-(mid_err_max_mv), because each lower stack's well rests a forward drop below MIDk, which lowers
-the stack's threshold, and the well diode draws up to 46.9 pA from MIDk. The table above was made
-with the wells on MIDk.
+With both bias stacks in floating wells and the cell extracted, pump_dc at 125 C gives mim_dc_max
+3.276, 3.378 and 3.220 V at tt_3v3_27, ss_2v7_m40 and ff_3v6_125, every time on the upper half of
+stage 9, and every middle node within 1.0, 3.2 and 0.45 mV of its half point (mid_err_max_mv), from
+`signoff sim signoff/hoylift.toml pump_dc --corner tt_3v3_27,ss_2v7_m40,ff_3v6_125 --at temp=125
+--samples 0 -j 1` on the circuit with the upper wells floating. With only the lower stacks floating
+the same run gave 3.477, 3.584 and 3.415 V and middle nodes up to 206 mV below half, because the
+lower stack's well then rested a forward drop below MIDk while the upper one sat on Nk, so the two
+stacks no longer matched. The table above was made with the wells on Nk and MIDk.
 
 The first cut's pair, with its middle node held by the two 1 um2 junctions, could not be brought to
 an operating point or through a long-step run in this deck (gmin and source stepping fail, and a
@@ -362,14 +368,14 @@ from diode to diode above the capacitors. Below them the upper and the lower pai
 side by side, two units each, every bottom plate towards the phase: the lower pair's bottom plates
 run on metal3 down to their bus, PHA and PHB on metal2 along the bottom. The middle node is the
 metal4 between the upper pair's bottom-plate strip and the lower pair's top plate. Under each pair
-the two bias stacks, each in its own well (the upper one on Nk, the lower one on MIDk, 15 um
-apart), their first diffusion tied to their n-tap ring. A ring of substrate taps (VSS) runs around
+the two bias stacks, each in a floating well of its own (UWk and LWk, more than 20 um apart) whose n-tap
+ring connects to nothing but its port label. A ring of substrate taps (VSS) runs around
 the cell and along the stack row. Every port is labelled on metal in the top cell (metal2 for the
 phases, metal4 for VIN, VOUT, Nk and MIDk, metal1 for WELLk and VSS).
 
 signoff/pump_branch.toml (kind analog, the three corners of signoff/hoylift.limits.toml):
 `signoff run signoff/pump_branch.toml` gives DRC clean in the KLayout deck and in Magic, LVS
-"Circuits match uniquely" (107 devices, 64 nets), and the row met at every corner (SIGNOFF PASS).
+"Circuits match uniquely" (123 devices, 80 nets), and the row met at every corner (SIGNOFF PASS).
 `signoff extract signoff/pump_branch.toml pump_branch` writes build/extracted/pump_branch.spice.
 The drawn wells match the well diodes one level up exactly (areas and perimeters above, measured
 on the GDS). Magic's extraction puts 160 to 180 fF on each phase line and 31 to 35 fF on each

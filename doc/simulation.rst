@@ -393,9 +393,23 @@ instant, while symmetric junction areas in the stack devices do not help.
    ss_2v7_m40 --samples 30 -j 6`) gave 26 that regulate at 7.933 to 8.030 V. Samples 5, 10 and 30
    stop with "timestep too small" at 1.031 us, again naming en_b of the clock driver, and sample 28
    does not end within 8 minutes. The floating wells cure the stalls that they were tried on, and
-   others remain at another edge of the start-up, so the cause is not found.
+   others remain at another edge of the start-up.
 
-The mismatch row and step_collapse stay open in signoff/pending.
+9. Floating wells for the upper stacks. Samples 5, 10 and 30 stop at 1.0313 to 1.0315 us, as PH1
+   falls to 0.07 V and pulls N7 to N9 of both branches 0.17 to 0.38 V below ground. The upper
+   bias stacks still had their n-wells on Nk, so those wells' diodes to the substrate were forward
+   biased at that instant, the mechanism of the eighth attempt one node higher. Each upper stack
+   now sits in a floating well of its own, a port of pump_branch (UW2 to UW9) drawn apart from Nk,
+   with its well diode one level up, so no pump node carries a well. With the drawn and extracted
+   cell, the 30 samples (`signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30
+   -j 4`, before the change of the comparator's input path) all end with every figure met:
+   vhv_mean 7.939 V (sample 19) to 8.027 V (sample 21), start-up 4.03 to 4.09 us, 165 to 182 s of
+   CPU each. Sample 28 no longer crawls.
+
+The cause of every stall traced here was a well diode to the substrate forward biased by a pump or
+middle node pulled below ground at a phase edge. ngspice named a node of the clock driver in most
+of them, but that node only showed the error. The stress run measures the forward bias of every
+n-well of the IP as well_fwd_max (Stress testbench, above).
 
 **READY lost after the switch closed.** The top run at tt_3v3_27 at the default tolerances ended
 with READY low. The sequencer took two rising clock edges at 4.0018 us, 10 ps apart in the

@@ -126,10 +126,9 @@ place $unit $xu $yc1
 rect m3 [expr {$xu + 9.0}] [lindex $ypha 0] [expr {$xu + 14.085}] [expr {$yc1 - 13.0}]
 rect via2 [expr {$xu + 9.2}] [expr {[lindex $ypha 0] + 0.2}] [expr {$xu + 13.8}] [expr {[lindex $ypha 1] - 0.2}]
 
-# a bias stack: nf devices of 0.42 um in series in one n-well; gate i to the diffusion after it,
-# the first diffusion to the n-tap ring unless the well floats; returns the x of its first and last
-# diffusion columns and the ring's outer half-width
-proc bias_stack {xc n L tied} {
+# a bias stack: nf devices of 0.42 um in series in a floating n-well; gate i to the diffusion after
+# it; returns the x of its first and last diffusion columns and the ring's inner half-width
+proc bias_stack {xc n L} {
     global ys
     set cell [device sky130_fd_pr__pfet_g5v0d10v5 [list w 0.42 l $L nf $n guard 1 topc 1 botc 0]]
     place $cell $xc $ys
@@ -144,13 +143,8 @@ proc bias_stack {xc n L tied} {
         rect m1 $padr [expr {$ys + 0.235}] [expr {$c + 0.025}] [expr {$ys + 0.465}]
         rect m1 [expr {$c - 0.145}] [expr {$ys + 0.03}] [expr {$c + 0.025}] [expr {$ys + 0.235}]
     }
-    # first diffusion to the ring (local interconnect)
-    set c0 [lindex $cols 0]
-    set ringo [expr {($n * $pitch + 2.29) / 2.0 - 0.39}]
-    if {$tied} {
-        rect li [expr {$xc - $ringo}] [expr {$ys - 0.41}] $c0 [expr {$ys + 0.05}]
-    }
-    return [list $c0 [lindex $cols end] [expr {$ringo + 0.39}]]
+    set inner [expr {($n * $pitch + 2.29) / 2.0 - 0.39}]
+    return [list [lindex $cols 0] [lindex $cols end] $inner]
 }
 
 for {set k 2} {$k <= 9} {incr k} {
@@ -170,9 +164,10 @@ for {set k 2} {$k <= 9} {incr k} {
     # the stacks
     set n [lindex [dict get $stack $k] 0]
     set L [lindex [dict get $stack $k] 1]
-    set su [bias_stack $xu $n $L 1]
-    set sl [bias_stack $xl $n $L 0]
-    set ring($k) [expr {$xl - [lindex $sl 2] + 0.39}]
+    set su [bias_stack $xu $n $L]
+    set sl [bias_stack $xl $n $L]
+    set uring($k) [expr {$xu - [lindex $su 2]}]
+    set ring($k) [expr {$xl - [lindex $sl 2]}]
     set ym [expr {$ys - 0.18}]
     # upper stack: first column to Nk, last column to MIDk
     vstack [expr {$xu - 11.3}] $ym 1.2 4
@@ -228,6 +223,10 @@ for {set k 2} {$k <= 9} {incr k} {
 # lower stacks' floating wells, on the ring's left side
 for {set k 2} {$k <= 9} {incr k} {
     portlabel LW$k li [expr {$ring($k) + 0.02}] [expr {$ys - 0.41}] [expr {$ring($k) + 0.15}] [expr {$ys + 0.05}] $i; incr i
+}
+# upper stacks' floating wells, likewise
+for {set k 2} {$k <= 9} {incr k} {
+    portlabel UW$k li [expr {$uring($k) + 0.02}] [expr {$ys - 0.41}] [expr {$uring($k) + 0.15}] [expr {$ys + 0.05}] $i; incr i
 }
 
 select top cell

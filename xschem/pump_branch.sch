@@ -44,11 +44,19 @@ C {devices/iopin.sym} -400 240 0 0 {name=p37 lab=LW6}
 C {devices/iopin.sym} -400 280 0 0 {name=p38 lab=LW7}
 C {devices/iopin.sym} -400 320 0 0 {name=p39 lab=LW8}
 C {devices/iopin.sym} -400 360 0 0 {name=p40 lab=LW9}
+C {devices/iopin.sym} -400 400 0 0 {name=p41 lab=UW2}
+C {devices/iopin.sym} -400 440 0 0 {name=p42 lab=UW3}
+C {devices/iopin.sym} -400 480 0 0 {name=p43 lab=UW4}
+C {devices/iopin.sym} -400 520 0 0 {name=p44 lab=UW5}
+C {devices/iopin.sym} -400 560 0 0 {name=p45 lab=UW6}
+C {devices/iopin.sym} -400 600 0 0 {name=p46 lab=UW7}
+C {devices/iopin.sym} -400 640 0 0 {name=p47 lab=UW8}
+C {devices/iopin.sym} -400 680 0 0 {name=p48 lab=UW9}
 T {pump diodes pfet_g5v0d10v5 20/0.5, each in its own floating n-well WELLk, brought out as a port} 0 -300 0 0 0.2 0.2 {}
 T {the n-well-to-substrate diodes, the bottom-plate and the wire estimates sit one level up (hoylift.spice, benches)} 0 -280 0 0 0.2 0.2 {}
 T {pump capacitors 1.4 pF per stage from 26.31 um cap_mim_m3_1 units: stage 1 one unit, stages 2 to 9 two units in series with two more} 0 -260 0 0 0.2 0.2 {}
 T {middle node MIDk of each pair held at half the pair's voltage by two equal stacks of diode-connected pfet_g5v0d10v5 (0.42 um wide)} 0 -240 0 0 0.2 0.2 {}
-T {upper stack from Nk to MIDk in a well on Nk; lower stack from MIDk to the phase in a floating well LWk, brought out as a port} 0 -220 0 0 0.2 0.2 {}
+T {upper stack from Nk to MIDk in a floating well UWk, lower stack from MIDk to the phase in a floating well LWk, both brought out as ports} 0 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=0.5 W=20 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VIN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=N1}
@@ -202,12 +210,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 650 0 0 {name=MU2_1 L=1.0 W=0.42 nf=1 mu
 C {devices/lab_pin.sym} 320 620 0 0 {name=l107 lab=N2}
 C {devices/lab_pin.sym} 280 650 0 0 {name=l108 lab=u2_1}
 C {devices/lab_pin.sym} 320 680 0 0 {name=l109 lab=u2_1}
-C {devices/lab_pin.sym} 320 650 0 0 {name=l110 lab=N2}
+C {devices/lab_pin.sym} 320 650 0 0 {name=l110 lab=UW2}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 750 0 0 {name=MU2_2 L=1.0 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 720 0 0 {name=l111 lab=u2_1}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l112 lab=MID2}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l113 lab=MID2}
-C {devices/lab_pin.sym} 320 750 0 0 {name=l114 lab=N2}
+C {devices/lab_pin.sym} 320 750 0 0 {name=l114 lab=UW2}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 950 0 0 {name=ML2_1 L=1.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 920 0 0 {name=l115 lab=MID2}
 C {devices/lab_pin.sym} 280 950 0 0 {name=l116 lab=l2_1}
@@ -222,12 +230,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 650 0 0 {name=MU3_1 L=4.0 W=0.42 nf=1 mu
 C {devices/lab_pin.sym} 620 620 0 0 {name=l123 lab=N3}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l124 lab=u3_1}
 C {devices/lab_pin.sym} 620 680 0 0 {name=l125 lab=u3_1}
-C {devices/lab_pin.sym} 620 650 0 0 {name=l126 lab=N3}
+C {devices/lab_pin.sym} 620 650 0 0 {name=l126 lab=UW3}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 750 0 0 {name=MU3_2 L=4.0 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 720 0 0 {name=l127 lab=u3_1}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l128 lab=MID3}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l129 lab=MID3}
-C {devices/lab_pin.sym} 620 750 0 0 {name=l130 lab=N3}
+C {devices/lab_pin.sym} 620 750 0 0 {name=l130 lab=UW3}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 950 0 0 {name=ML3_1 L=4.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 920 0 0 {name=l131 lab=MID3}
 C {devices/lab_pin.sym} 580 950 0 0 {name=l132 lab=l3_1}
@@ -242,17 +250,17 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 650 0 0 {name=MU4_1 L=0.75 W=0.42 nf=1 m
 C {devices/lab_pin.sym} 920 620 0 0 {name=l139 lab=N4}
 C {devices/lab_pin.sym} 880 650 0 0 {name=l140 lab=u4_1}
 C {devices/lab_pin.sym} 920 680 0 0 {name=l141 lab=u4_1}
-C {devices/lab_pin.sym} 920 650 0 0 {name=l142 lab=N4}
+C {devices/lab_pin.sym} 920 650 0 0 {name=l142 lab=UW4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 750 0 0 {name=MU4_2 L=0.75 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 920 720 0 0 {name=l143 lab=u4_1}
 C {devices/lab_pin.sym} 880 750 0 0 {name=l144 lab=u4_2}
 C {devices/lab_pin.sym} 920 780 0 0 {name=l145 lab=u4_2}
-C {devices/lab_pin.sym} 920 750 0 0 {name=l146 lab=N4}
+C {devices/lab_pin.sym} 920 750 0 0 {name=l146 lab=UW4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 850 0 0 {name=MU4_3 L=0.75 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 920 820 0 0 {name=l147 lab=u4_2}
 C {devices/lab_pin.sym} 880 850 0 0 {name=l148 lab=MID4}
 C {devices/lab_pin.sym} 920 880 0 0 {name=l149 lab=MID4}
-C {devices/lab_pin.sym} 920 850 0 0 {name=l150 lab=N4}
+C {devices/lab_pin.sym} 920 850 0 0 {name=l150 lab=UW4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1050 0 0 {name=ML4_1 L=0.75 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1020 0 0 {name=l151 lab=MID4}
 C {devices/lab_pin.sym} 880 1050 0 0 {name=l152 lab=l4_1}
@@ -272,17 +280,17 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 650 0 0 {name=MU5_1 L=1.0 W=0.42 nf=1 m
 C {devices/lab_pin.sym} 1220 620 0 0 {name=l163 lab=N5}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l164 lab=u5_1}
 C {devices/lab_pin.sym} 1220 680 0 0 {name=l165 lab=u5_1}
-C {devices/lab_pin.sym} 1220 650 0 0 {name=l166 lab=N5}
+C {devices/lab_pin.sym} 1220 650 0 0 {name=l166 lab=UW5}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 750 0 0 {name=MU5_2 L=1.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 720 0 0 {name=l167 lab=u5_1}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l168 lab=u5_2}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l169 lab=u5_2}
-C {devices/lab_pin.sym} 1220 750 0 0 {name=l170 lab=N5}
+C {devices/lab_pin.sym} 1220 750 0 0 {name=l170 lab=UW5}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 850 0 0 {name=MU5_3 L=1.0 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 820 0 0 {name=l171 lab=u5_2}
 C {devices/lab_pin.sym} 1180 850 0 0 {name=l172 lab=MID5}
 C {devices/lab_pin.sym} 1220 880 0 0 {name=l173 lab=MID5}
-C {devices/lab_pin.sym} 1220 850 0 0 {name=l174 lab=N5}
+C {devices/lab_pin.sym} 1220 850 0 0 {name=l174 lab=UW5}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1050 0 0 {name=ML5_1 L=1.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1020 0 0 {name=l175 lab=MID5}
 C {devices/lab_pin.sym} 1180 1050 0 0 {name=l176 lab=l5_1}
@@ -302,17 +310,17 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 650 0 0 {name=MU6_1 L=2.0 W=0.42 nf=1 m
 C {devices/lab_pin.sym} 1520 620 0 0 {name=l187 lab=N6}
 C {devices/lab_pin.sym} 1480 650 0 0 {name=l188 lab=u6_1}
 C {devices/lab_pin.sym} 1520 680 0 0 {name=l189 lab=u6_1}
-C {devices/lab_pin.sym} 1520 650 0 0 {name=l190 lab=N6}
+C {devices/lab_pin.sym} 1520 650 0 0 {name=l190 lab=UW6}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 750 0 0 {name=MU6_2 L=2.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 720 0 0 {name=l191 lab=u6_1}
 C {devices/lab_pin.sym} 1480 750 0 0 {name=l192 lab=u6_2}
 C {devices/lab_pin.sym} 1520 780 0 0 {name=l193 lab=u6_2}
-C {devices/lab_pin.sym} 1520 750 0 0 {name=l194 lab=N6}
+C {devices/lab_pin.sym} 1520 750 0 0 {name=l194 lab=UW6}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 850 0 0 {name=MU6_3 L=2.0 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 820 0 0 {name=l195 lab=u6_2}
 C {devices/lab_pin.sym} 1480 850 0 0 {name=l196 lab=MID6}
 C {devices/lab_pin.sym} 1520 880 0 0 {name=l197 lab=MID6}
-C {devices/lab_pin.sym} 1520 850 0 0 {name=l198 lab=N6}
+C {devices/lab_pin.sym} 1520 850 0 0 {name=l198 lab=UW6}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1050 0 0 {name=ML6_1 L=2.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1020 0 0 {name=l199 lab=MID6}
 C {devices/lab_pin.sym} 1480 1050 0 0 {name=l200 lab=l6_1}
@@ -332,17 +340,17 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 650 0 0 {name=MU7_1 L=4.0 W=0.42 nf=1 m
 C {devices/lab_pin.sym} 1820 620 0 0 {name=l211 lab=N7}
 C {devices/lab_pin.sym} 1780 650 0 0 {name=l212 lab=u7_1}
 C {devices/lab_pin.sym} 1820 680 0 0 {name=l213 lab=u7_1}
-C {devices/lab_pin.sym} 1820 650 0 0 {name=l214 lab=N7}
+C {devices/lab_pin.sym} 1820 650 0 0 {name=l214 lab=UW7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 750 0 0 {name=MU7_2 L=4.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 720 0 0 {name=l215 lab=u7_1}
 C {devices/lab_pin.sym} 1780 750 0 0 {name=l216 lab=u7_2}
 C {devices/lab_pin.sym} 1820 780 0 0 {name=l217 lab=u7_2}
-C {devices/lab_pin.sym} 1820 750 0 0 {name=l218 lab=N7}
+C {devices/lab_pin.sym} 1820 750 0 0 {name=l218 lab=UW7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 850 0 0 {name=MU7_3 L=4.0 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 820 0 0 {name=l219 lab=u7_2}
 C {devices/lab_pin.sym} 1780 850 0 0 {name=l220 lab=MID7}
 C {devices/lab_pin.sym} 1820 880 0 0 {name=l221 lab=MID7}
-C {devices/lab_pin.sym} 1820 850 0 0 {name=l222 lab=N7}
+C {devices/lab_pin.sym} 1820 850 0 0 {name=l222 lab=UW7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1050 0 0 {name=ML7_1 L=4.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1020 0 0 {name=l223 lab=MID7}
 C {devices/lab_pin.sym} 1780 1050 0 0 {name=l224 lab=l7_1}
@@ -362,22 +370,22 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 650 0 0 {name=MU8_1 L=0.75 W=0.42 nf=1 
 C {devices/lab_pin.sym} 2120 620 0 0 {name=l235 lab=N8}
 C {devices/lab_pin.sym} 2080 650 0 0 {name=l236 lab=u8_1}
 C {devices/lab_pin.sym} 2120 680 0 0 {name=l237 lab=u8_1}
-C {devices/lab_pin.sym} 2120 650 0 0 {name=l238 lab=N8}
+C {devices/lab_pin.sym} 2120 650 0 0 {name=l238 lab=UW8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 750 0 0 {name=MU8_2 L=0.75 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 720 0 0 {name=l239 lab=u8_1}
 C {devices/lab_pin.sym} 2080 750 0 0 {name=l240 lab=u8_2}
 C {devices/lab_pin.sym} 2120 780 0 0 {name=l241 lab=u8_2}
-C {devices/lab_pin.sym} 2120 750 0 0 {name=l242 lab=N8}
+C {devices/lab_pin.sym} 2120 750 0 0 {name=l242 lab=UW8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 850 0 0 {name=MU8_3 L=0.75 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 820 0 0 {name=l243 lab=u8_2}
 C {devices/lab_pin.sym} 2080 850 0 0 {name=l244 lab=u8_3}
 C {devices/lab_pin.sym} 2120 880 0 0 {name=l245 lab=u8_3}
-C {devices/lab_pin.sym} 2120 850 0 0 {name=l246 lab=N8}
+C {devices/lab_pin.sym} 2120 850 0 0 {name=l246 lab=UW8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 950 0 0 {name=MU8_4 L=0.75 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 920 0 0 {name=l247 lab=u8_3}
 C {devices/lab_pin.sym} 2080 950 0 0 {name=l248 lab=MID8}
 C {devices/lab_pin.sym} 2120 980 0 0 {name=l249 lab=MID8}
-C {devices/lab_pin.sym} 2120 950 0 0 {name=l250 lab=N8}
+C {devices/lab_pin.sym} 2120 950 0 0 {name=l250 lab=UW8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1150 0 0 {name=ML8_1 L=0.75 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1120 0 0 {name=l251 lab=MID8}
 C {devices/lab_pin.sym} 2080 1150 0 0 {name=l252 lab=l8_1}
@@ -402,22 +410,22 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 650 0 0 {name=MU9_1 L=1.0 W=0.42 nf=1 m
 C {devices/lab_pin.sym} 2420 620 0 0 {name=l267 lab=N9}
 C {devices/lab_pin.sym} 2380 650 0 0 {name=l268 lab=u9_1}
 C {devices/lab_pin.sym} 2420 680 0 0 {name=l269 lab=u9_1}
-C {devices/lab_pin.sym} 2420 650 0 0 {name=l270 lab=N9}
+C {devices/lab_pin.sym} 2420 650 0 0 {name=l270 lab=UW9}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 750 0 0 {name=MU9_2 L=1.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 720 0 0 {name=l271 lab=u9_1}
 C {devices/lab_pin.sym} 2380 750 0 0 {name=l272 lab=u9_2}
 C {devices/lab_pin.sym} 2420 780 0 0 {name=l273 lab=u9_2}
-C {devices/lab_pin.sym} 2420 750 0 0 {name=l274 lab=N9}
+C {devices/lab_pin.sym} 2420 750 0 0 {name=l274 lab=UW9}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 850 0 0 {name=MU9_3 L=1.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 820 0 0 {name=l275 lab=u9_2}
 C {devices/lab_pin.sym} 2380 850 0 0 {name=l276 lab=u9_3}
 C {devices/lab_pin.sym} 2420 880 0 0 {name=l277 lab=u9_3}
-C {devices/lab_pin.sym} 2420 850 0 0 {name=l278 lab=N9}
+C {devices/lab_pin.sym} 2420 850 0 0 {name=l278 lab=UW9}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 950 0 0 {name=MU9_4 L=1.0 W=0.42 nf=1 mult=1 ad="'0.1218'" pd="'1.42'" as="'0.0609'" ps="'0.71'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 920 0 0 {name=l279 lab=u9_3}
 C {devices/lab_pin.sym} 2380 950 0 0 {name=l280 lab=MID9}
 C {devices/lab_pin.sym} 2420 980 0 0 {name=l281 lab=MID9}
-C {devices/lab_pin.sym} 2420 950 0 0 {name=l282 lab=N9}
+C {devices/lab_pin.sym} 2420 950 0 0 {name=l282 lab=UW9}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1150 0 0 {name=ML9_1 L=1.0 W=0.42 nf=1 mult=1 ad="'0.0609'" pd="'0.71'" as="'0.1218'" ps="'1.42'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1120 0 0 {name=l283 lab=MID9}
 C {devices/lab_pin.sym} 2380 1150 0 0 {name=l284 lab=l9_1}
