@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Peak stress of every MOS and MIM over a transient, as the kit rates its devices."""
+"""Peak stress of every MOS and MIM over a transient, as the kit rates its devices, and the forward bias of every n-well."""
 
 import argparse
 import dataclasses
@@ -15,7 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+")
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]")
-QUIET = re.compile(r"sky130_fd_pr__(res_\w+|diode_\w+|model__parasitic__diode_\w+)")
+# n side of the diode (its second node) is an n-well or a deep n-well
+WELL_DIODE = re.compile(r"sky130_fd_pr__(model__parasitic__|esd_rf_)?diode_p[dsw]2(nw|dn)\w*")
+# third node is what lies under the resistor, an n-well unless it is the substrate
+WELL_RESISTOR = re.compile(r"sky130_fd_pr__res_(x?high_po\w*|generic_pd|iso_pw)")
+# the other resistors and diodes sit in no well
+QUIET = re.compile(r"sky130_fd_pr__(res_\w+|\w*diode_\w+)")
 GROUND = {"0", "gnd"}
 FIGURES = ("vgs_max", "vds_max", "vgd_max", "vgb_max", "vbs_max", "mim_v_max")
 # a node this far outside the supplies is a fault of the run, not a stress figure
@@ -29,7 +34,7 @@ class StressError(Exception):
 
 @dataclasses.dataclass
 class Device:
-    kind: str  # nmos, pmos or mim
+    kind: str  # nmos, pmos, mim, or well (b) for the n side of a diode or a resistor's well
     path: str
     nodes: dict
 
@@ -82,7 +87,7 @@ def read_netlist(texts):
                 if inside is None:
                     raise StressError(".ends without .subckt")
                 inside = None
-            elif first.startswith("x"):
+            elif first.startswith(("x", "d")):
                 (subckts[inside][1] if inside else top).append(instance_words(line))
             elif first.startswith("m"):
                 raise StressError(f"a MOS outside the kit's subcircuits is not judged: {line!r}")
@@ -110,6 +115,15 @@ def flatten(subckts, instances, prefix="", mapping=None, seen=()):
             if len(nodes) != 2:
                 raise StressError(f"{path}: a MIM needs two nodes, has {len(nodes)}")
             devices.append(Device("mim", path, {"c0": net(nodes[0]), "c1": net(nodes[1])}))
+        elif WELL_DIODE.fullmatch(ref):
+            if len(nodes) != 2:
+                raise StressError(f"{path}: a diode needs two nodes, has {len(nodes)}")
+            devices.append(Device("well", path, {"b": net(nodes[1])}))
+        elif WELL_RESISTOR.fullmatch(ref):
+            if len(nodes) != 3:
+                raise StressError(f"{path}: {ref} needs three nodes, has {len(nodes)}")
+            if net(nodes[2]) != "0":
+                devices.append(Device("well", path, {"b": net(nodes[2])}))
         elif QUIET.fullmatch(ref):
             continue
         elif ref in subckts:
@@ -195,7 +209,7 @@ class Waves:
 
 def judge(devices, waves):
     """{figure: (value, device path, time)} over every device, each the largest magnitude."""
-    if not devices:
+    if not any(device.kind != "well" for device in devices):
         raise StressError("no MOS or MIM to judge")
     worst = {name: (-1.0, "", 0.0) for name in FIGURES}
 
@@ -205,6 +219,8 @@ def judge(devices, waves):
             worst[name] = (float(wave[at]), path, float(waves.time[at]))
 
     for device in devices:
+        if device.kind == "well":
+            continue
         if device.kind == "mim":
             keep("mim_v_max", numpy.abs(waves(device.nodes["c0"]) - waves(device.nodes["c1"])), device.path)
             continue
@@ -221,6 +237,38 @@ def judge(devices, waves):
     if worst["mim_v_max"][0] < 0:
         worst["mim_v_max"] = (0.0, "no MIM", 0.0)
     return worst
+
+
+def well_nodes(devices):
+    """{node: first device on it} of every n-well: PMOS bodies, n sides of well diodes, resistor wells."""
+    wells = {}
+    for device in devices:
+        # a well tied to the substrate cannot be forward biased against it
+        if device.kind in ("pmos", "well") and device.nodes["b"] != "0":
+            wells.setdefault(device.nodes["b"], device.path)
+    return wells
+
+
+def well_forward(devices, waves):
+    """(largest V(substrate) - V(well), node, device, time) over every n-well and the whole run."""
+    wells = well_nodes(devices)
+    if not wells:
+        raise StressError("no n-well to judge")
+    worst = (-numpy.inf, "", "", 0.0)
+    for node, path in wells.items():
+        bias = waves("0") - waves(node)
+        at = int(numpy.argmax(bias))
+        if bias[at] > worst[0]:
+            worst = (float(bias[at]), node, path, float(waves.time[at]))
+    return worst
+
+
+def report_wells(devices, forward, out=None):
+    out = out or sys.stdout
+    value, node, path, time = forward
+    print(f"well_fwd_max = {value:.4f}", file=out)
+    print(f"# well_fwd_max {value:.3f} V at {node} (the well of {path}) at {time * 1e6:.3f} us, "
+          f"over {len(well_nodes(devices))} n-well nodes", file=out)
 
 
 def node_extremes(waves, nodes):
@@ -370,11 +418,13 @@ def run_bench():
     report(worst)
     extremes = node_extremes(waves, deck_nodes(devices))
     report_extremes(extremes)
+    report_wells(devices, well_forward(devices, waves))
     restart = restart_time(waves, "en", "vhv", vccd / 2)
     if restart is None:
         raise StressError("VHV never reached 7.6 V after the restart")
     print(f"t_restart_us = {restart * 1e6:.4f}")
-    print(f"# {len(devices)} devices judged, {sum(d.kind == 'mim' for d in devices)} of them MIM")
+    judged = [device for device in devices if device.kind != "well"]
+    print(f"# {len(judged)} devices judged, {sum(d.kind == 'mim' for d in judged)} of them MIM")
     seconds = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
     points = re.search(r"Transient timepoints = (\d+)", text)
     if seconds and points:
@@ -396,8 +446,10 @@ def main(argv=None):
         if args.command == "analyse":
             devices, worst = analyse(args.netlist, args.deck, args.raw)
             report(worst)
-            extremes = node_extremes(Waves(*read_raw(args.raw)), deck_nodes(devices))
+            waves = Waves(*read_raw(args.raw))
+            extremes = node_extremes(waves, deck_nodes(devices))
             report_extremes(extremes)
+            report_wells(devices, well_forward(devices, waves))
             check_extremes(extremes)
         else:
             run_bench()

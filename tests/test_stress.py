@@ -228,7 +228,8 @@ def test_node_extremes_of_a_missing_node_fail(tmp_path):
 
 
 def analyse_case(tmp_path, gate, binary=True):
-    (tmp_path / "deck.sp").write_text("case\nxn1 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1\n.end\n")
+    netlist = "xn1 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1\nxd1 0 d sky130_fd_pr__model__parasitic__diode_pd2nw area=1 perim=4\n"
+    (tmp_path / "deck.sp").write_text(f"case\n{netlist}.end\n")
     rows = numpy.column_stack([numpy.linspace(0, 1e-6, len(gate)), numpy.full(len(gate), 3.3), gate])
     write_raw(tmp_path / "w.raw", ["d", "g"], rows, binary)
     return ["analyse", "--netlist", "--deck", str(tmp_path / "deck.sp"), "--raw", str(tmp_path / "w.raw")]
@@ -272,3 +273,86 @@ def test_missing_include_fails(tmp_path):
     (tmp_path / "top.spice").write_text("* top\n.include gone.spice\n")
     with pytest.raises(stress.StressError):
         stress.inline_includes(tmp_path / "top.spice")
+
+
+WELL_CASE = {
+    "ph1": [0, 2.7, -1.2, 2.7],
+    "ph2": [0, 0, 2.7, 0],
+    "vddio": [0, 2.7, 2.7, 2.7],
+    "vhv": [0, 8.0, 8.0, 8.0],
+    "vfb": [0, -1.5, 1.2, 1.2],
+    "gp": [0, 8.0, 8.0, 8.0],
+    "vout": [0, 0, -0.2, 7.9],
+    "xstage.well1": [0, 3.0, -0.07, 3.5],
+    "xstage.n1": [0, 2.0, -0.94, 3.0],
+    "xstage.lw2": [0, 2.5, 2.5, 2.5],
+}
+
+
+def case_devices():
+    text = (CASES / "stress_wells.sp").read_text().split("\n", 1)[1]
+    return stress.flatten(*stress.read_netlist([text]))
+
+
+def diodes(*wells):
+    lines = [f"xd{well} 0 {well} sky130_fd_pr__model__parasitic__diode_pd2nw area=1 perim=4" for well in wells]
+    return stress.flatten(*stress.read_netlist(["\n".join(lines)]))
+
+
+def test_wells_found_from_the_netlist():
+    # the phases and the divider tap go below ground too, but carry no n-well
+    wells = stress.well_nodes(case_devices())
+    assert set(wells) == {"xstage.well1", "xstage.n1", "xstage.lw2", "vhv", "vout"}
+    assert (wells["vhv"], wells["vout"]) == ("xdiv.xr3", "xswitch.dout")
+
+
+def test_known_well_forward(tmp_path):
+    value, node, path, time = stress.well_forward(case_devices(), waves_of(tmp_path, WELL_CASE))
+    assert value == pytest.approx(0.94, abs=1e-9)
+    assert (node, path) == ("xstage.n1", "xstage.xstage.xd2")
+    assert time == pytest.approx(2e-6 / 3)
+
+
+def test_analyse_prints_well_forward(tmp_path, capsys):
+    names = list(WELL_CASE)
+    rows = numpy.column_stack([numpy.linspace(0, 1e-6, 4), *(WELL_CASE[name] for name in names)])
+    write_raw(tmp_path / "w.raw", names, rows)
+    args = ["analyse", "--netlist", "--deck", str(CASES / "stress_wells.sp"), "--raw", str(tmp_path / "w.raw")]
+    assert stress.main(args) == 0
+    out = capsys.readouterr().out
+    assert "well_fwd_max = 0.9400" in out
+    assert "# well_fwd_max 0.940 V at xstage.n1 (the well of xstage.xstage.xd2) at 0.667 us, over 5 n-well nodes" in out
+
+
+@pytest.mark.parametrize("order", [("wa", "wb"), ("wb", "wa")])
+def test_worst_well_in_either_order(tmp_path, order):
+    waves = waves_of(tmp_path, {"wa": [0, -0.2, 1.0], "wb": [0, 1.0, -0.6]})
+    value, node, _, time = stress.well_forward(diodes(*order), waves)
+    assert (value, node, time) == (pytest.approx(0.6), "wb", pytest.approx(1e-6))
+
+
+def test_well_above_the_substrate_is_no_forward_bias(tmp_path):
+    waves = waves_of(tmp_path, {"wa": [0, 5.0, 5.0], "wb": [0, -0.1, 0.3]})
+    assert stress.well_forward(diodes("wa", "wb"), waves)[:2] == (pytest.approx(0.1), "wb")
+    waves = waves_of(tmp_path, {"wa": [0.5, 5.0, 5.0], "wb": [0.8, 0.5, 0.6]})
+    assert stress.well_forward(diodes("wa", "wb"), waves)[0] == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("scale", [1, 2])
+def test_well_forward_scales_with_the_well(tmp_path, scale):
+    waves = waves_of(tmp_path, {"wa": [0, -0.35 * scale, 0.2]})
+    assert stress.well_forward(diodes("wa"), waves)[0] == pytest.approx(0.35 * scale, abs=1e-9)
+
+
+def test_missing_well_node_fails(tmp_path):
+    netlist = "xr1 a b wr sky130_fd_pr__res_xhigh_po_0p69 l=10\nxd1 0 wa sky130_fd_pr__model__parasitic__diode_pd2nw area=1"
+    devices = stress.flatten(*stress.read_netlist([netlist]))
+    waves = waves_of(tmp_path, {"a": [0, 1], "b": [0, 1], "wa": [0, -0.1]})
+    with pytest.raises(stress.StressError, match="wr"):
+        stress.well_forward(devices, waves)
+
+
+def test_no_well_fails(tmp_path):
+    devices = stress.flatten(*stress.read_netlist(["xr1 a b 0 sky130_fd_pr__res_xhigh_po_0p69 l=10"]))
+    with pytest.raises(stress.StressError):
+        stress.well_forward(devices, waves_of(tmp_path, {"a": [0, 1], "b": [0, 1]}))
