@@ -117,6 +117,32 @@ device node (node_v_max, node_v_min), with the node and the time in a comment li
 node above 20 V or below -2 V makes the command exit non-zero, because such a value is a fault of the
 run rather than a stress figure.
 
+stress.py also prints well_fwd_max, the largest forward bias of any n-well against the substrate
+over the whole sequence, V(VSS) minus V(well) in volts. The wells are found in the flattened
+netlist that the bench judges: the body of every PMOS, the n side of every diode whose n side is
+an n-well or a deep n-well (sky130_fd_pr__model__parasitic__diode_pd2nw and the kit's other pd2nw,
+ps2nw and deep n-well diodes), and the body of every res_xhigh_po, res_high_po, res_generic_pd and
+res_iso_pw that does not sit on the substrate, such as the divider's R3 in its well on VHV. A well
+tied to the substrate is left out. Every well node is saved, and a well node that the raw file
+lacks stops the bench with an error. A figure of zero or below means that no well was forward
+biased. The log gives the worst well's node, a device on it and the time. The project's row
+well_forward holds the figure to at most 0.3 V at the three corners.
+
+The stress figures of the upper stacks' devices need a note. Their floating well stays near the
+highest voltage its stack has seen while the diffusions of a stack fall with a shut-down, so vgb_max
+and vbs_max are set by such a device: the last device of stage 9's upper stack, from MID9 to its
+well UW9, gives vgb_max 7.11, 6.74 and 7.19 V and vbs_max 5.11, 4.65 and 5.39 V at tt_3v3_27,
+ss_2v7_m40 and ff_3v6_125 in the shut-down and restart. The well then stands above the gate, the
+channel is inverted, and the oxide sees Vgs (at most 4.41 V over the IP) while the reverse junction
+holds the rest.
+
+With every pump well floating, well_fwd_max is 0.009, 0.073 and 0.005 V at the three corners, on
+LW7 of branch B at 0.630 us and on WELL9 of branch A at 0.632 and 0.606 us, over 55 n-well nodes
+(`signoff sim signoff/hoylift.toml stress --corner tt_3v3_27,ss_2v7_m40,ff_3v6_125 --samples 0
+-j 3` at commit 3f9e40a). The pump nodes themselves reach -1.31, -1.07 and -1.40 V (node_v_min)
+and carry no junction to the substrate. With the upper stacks' wells still on Nk the figure was
+0.938 V on N9 of branch A at ss_2v7_m40 (commit 7585848).
+
 Simulator settings
 ------------------
 
