@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "hoylift.toml"
 PENDING = ROOT / "signoff" / "pending"
 CORE = ("phase_driver", "pump_branch")
-STRESS_WORST = re.compile(r"# (\w+) ([-\d.]+) V (?:set by|at) (\S+) at ([-\d.]+) us")
+STRESS_WORST = re.compile(r"# (\w+) ([-\d.]+) V (?:set by|at) (\S+)(?: \([^)]*\))? at ([-\d.]+) us")
 
 # figures of the benches beside the rows, for the sections on regulation, stress and leakage
 DETAILS = {
@@ -26,6 +26,7 @@ DETAILS = {
                ("vgd_max", "largest abs Vgd", "V"), ("vgb_max", "largest abs gate to body", "V"),
                ("vbs_max", "largest abs body to source", "V"), ("mim_v_max", "largest MIM voltage", "V"),
                ("node_v_max", "highest device node", "V"), ("node_v_min", "lowest device node", "V"),
+               ("well_fwd_max", "largest forward bias of an n-well to the substrate", "V"),
                ("t_restart_us", "restart, EN to VHV at 7.6 V", "us")],
     "leak": [("i_div_ua", "divider current from VHV, 125 C", "uA"), ("vsg_on", "switch source to gate, closed, 125 C", "V"),
              ("vsg_off", "switch source to gate, open, 125 C", "V")],

@@ -109,3 +109,21 @@ def test_samples_take_only_those_that_ran_to_their_end(tmp_path):
     runs = tables.Runs(tmp_path)
     assert tables.samples_column(runs, row("ripple", "ripple", figure="ripple_pp"), 4) == "0.07 to 0.09 (2 of 4)"
     assert tables.samples_column(runs, row("mismatch", "mean", samples=4, figure="vhv_mean"), 4) == "7.950 to 8.010 (2 of 4)"
+
+
+def test_stress_devices_read_the_well_line_and_the_device_lines(tmp_path):
+    spec = tmp_path / "stress" / "spec" / "stress"
+    lines = {
+        "tt_3v3_27": "# vgs_max 4.407 V set by xdut.xph1.xm1 at 2.345 us\n"
+                     "# well_fwd_max 0.009 V at xdut.xpump_b.lw7 (the well of xdut.xpump_b.xbranch.x12) at 0.630 us, over 55 n-well nodes\n",
+        "ss_2v7_m40": "# well_fwd_max 0.073 V at xdut.xpump_a.well9 (the well of xdut.xpump_a.xbranch.x60) at 0.632 us, over 55 n-well nodes\n",
+        "ff_3v6_125": "# vgs_max 4.362 V set by xdut.xph2.xm1 at 1.500 us\n",
+    }
+    for corner, text in lines.items():
+        (spec / corner).mkdir(parents=True)
+        (spec / corner / "command.log").write_text(text)
+    (tmp_path / "stress.command").write_text("signoff sim signoff/hoylift.toml stress --corner tt_3v3_27 --samples 0 -j 1\n")
+    (tmp_path / "stress.commit").write_text("abc1234\n")
+    table = "\n".join(tables.stress_devices(tables.Runs(tmp_path)))
+    assert "* - well_fwd_max\n     - xdut.xpump_b.lw7 at 0.63 us\n     - xdut.xpump_a.well9 at 0.63 us\n     - \n" in table + "\n"
+    assert "* - vgs_max\n     - xdut.xph1.xm1 at 2.35 us\n     - \n     - xdut.xph2.xm1 at 1.50 us" in table
