@@ -308,3 +308,117 @@ Found while building the model and the sequencer's testbench
        (doc/model.rst).
      - model_agreement
      - fixed
+
+Findings of the review of the drawn core, model and logic
+---------------------------------------------------------
+
+A review of the IP with the pump core drawn, the model, the sequencer's flow and the datasheet
+raised F1 to F13. Figures are from the runs named here and in doc/simulation.rst, with the core
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F1
+     - Mismatch samples 5, 10 and 30 at ss_2v7_m40 stop with "timestep too small" at 1.031 us,
+       when PH1 pulls N7 to N9 below ground and the upper bias stacks' n-wells on Nk are forward
+       biased to the substrate; sample 28 crawls.
+     - serious
+     - The upper stacks in floating wells of their own (ports UW2 to UW9 of pump_branch, drawn apart
+       from Nk, each well diode one level up), as the lower stacks.
+     - the mismatch row (30 samples); top, stress and pump_dc at three corners; signoff/pump_branch.toml
+     - fixed: all 30 samples regulate at 7.939 to 8.027 V; mim_dc_max 3.38 V at most at 125 C,
+       mim_v_max 4.21 V, restart 4.46 us at most
+   * - F2
+     - N9, which carried an upper stack's n-well, reaches -0.94 V at ss_2v7_m40 in the stress run, so
+       that well injects into the substrate beside the logic.
+     - serious
+     - F1, and stress prints well_fwd_max over every n-well of the netlist; project row well_forward
+       (at most 0.3 V).
+     - stress at three corners; tests/test_stress.py
+     - fixed: 0.009, 0.073 and 0.005 V at tt_3v3_27, ss_2v7_m40 and ff_3v6_125
+   * - F3
+     - At tt_3v3_27 a decision taken 4.5 ns after a pulse does not see it, and a second pulse fires
+       (142 mV of ripple).
+     - serious
+     - To be built: a decision that includes the last pulse's charge, with a timing budget per corner.
+     - top double_pulses (not built yet)
+     - open
+   * - F4
+     - The plan's state table gave READY high in BREAK_ON, against the sequencer's handshake (C3).
+     - minor
+     - The plan follows the sequencer; the datasheet follows the sequencer.
+     - seq
+     - fixed
+   * - F5
+     - CI has little room for more drawn blocks (143 CPU-minutes in the last recorded run).
+     - minor
+     - The budget is kept, and each newly extracted cell is measured before it goes into every
+       whole-IP run.
+     - doc/simulation.rst run-time table; .ci/run prints its CPU time
+     - CPUFIGURE
+   * - F6
+     - The phase driver's falling edge is 0.74 to 0.92 ns, against its own 1 ns lower limit.
+     - minor
+     - To be built: meet the limit with the dead time kept, or restate it with its origin.
+     - phase_driver, clock_margin, top
+     - open (signoff/pending crossing_budgets)
+   * - F7
+     - Removing the second pulse does not meet the ripple stretch at ff_3v6_125, where one event is
+       about 127 mV.
+     - serious
+     - To be built with F3; the stretch needs charge metering (D8).
+     - top double_pulses and ripple_pp
+     - open (signoff/pending ripple_goal)
+   * - F8
+     - A later SAMPLE at ss_2v7_m40 sums to about 25 ns against the plan's 22 ns, and the
+       clock_comparator bench, fed with at least 10.8 mV of overdrive, cannot show it.
+     - serious
+     - To be built with F3: a timing budget per corner and a small-overdrive case.
+     - comparator and clock_comparator (not built yet)
+     - open
+   * - F9
+     - Interleaving the divider's units would undo its well split and multiply its extracted
+       instances.
+     - serious
+     - To be kept when the divider is drawn: folded strips with the split kept, its row on the
+       extracted divider_ramp figures.
+     - divider_ramp on the drawn divider (not drawn yet)
+     - open
+   * - F10
+     - The comparator's offset budget is a standard deviation, which a per-run row cannot judge.
+     - serious
+     - To be kept when the comparator is drawn: its row is the drawn cell's offset at nominal
+       against a stated allowance, and mismatch stays with the whole-IP row.
+     - comparator on the drawn cell (not drawn yet)
+     - open
+   * - F11
+     - The origin first given for the phase driver's 1 ns limit was wrong (it came from the step
+       collapse, not from supply bounce), and a slower edge threatens the dead time.
+     - serious
+     - Part of F6.
+     - as F6
+     - open
+   * - F12
+     - With the switch closed for 40 us the mean VHV climbs to 8.219 V at tt_3v3_27 and 8.250 V at
+       ff_3v6_125, because the comparator's mean input current drops about 25 mV across the
+       divider tap's 1 Mohm.
+     - serious
+     - F12FIX
+     - F12RUN
+     - F12STATUS
+   * - F13
+     - `make build sim CORNER=tt_3v3_27` in a fresh clone fails: the whole-IP runs need the
+       layouts, which only the signoff target drew.
+     - serious
+     - sim, mc, stress and model depend on the layouts; .ci/run runs the README's first command in
+       its fresh clone.
+     - .ci/run
+     - fixed
