@@ -66,23 +66,34 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l37 lab=gate_ref}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l38 lab=VDDIO}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l39 lab=dummy_b}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l40 lab=dummy_b}
-T {input isolation, an NMOS always on (a few kohm) into 1 pF on each gate, so the fast part of the kickback stays on the gate node} 460 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 800 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l41 lab=VDDIO}
+T {input followers, native 16/2 so that VFB and VREF see only a static gate and the pair's charge comes from VDDIO; 16/2 for offset} 460 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 400 800 0 0 {name=M10 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l41 lab=VFB}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l42 lab=VSS}
-C {devices/lab_pin.sym} 420 770 0 0 {name=l43 lab=VFB}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l43 lab=VDDIO}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l44 lab=gate_fb}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1000 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l45 lab=VDDIO}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 400 1000 0 0 {name=M11 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l45 lab=VREF}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l46 lab=VSS}
-C {devices/lab_pin.sym} 420 970 0 0 {name=l47 lab=VREF}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l47 lab=VDDIO}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l48 lab=gate_ref}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l49 lab=gate_fb}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l50 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1370 0 0 {name=l51 lab=gate_ref}
-C {devices/lab_pin.sym} 400 1430 0 0 {name=l52 lab=VSS}
+T {follower sinks 0.5/20 with the gate on VDDIO, about 3.5 uA each over the corners} 460 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1200 0 0 {name=M50 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l221 lab=VDDIO}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l222 lab=VSS}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l223 lab=gate_fb}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l224 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1400 0 0 {name=M51 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l225 lab=VDDIO}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l226 lab=VSS}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l227 lab=gate_ref}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l228 lab=VSS}
+C {devices/capa.sym} 400 1600 0 0 {name=C3 value=5f m=1 device="wire load"}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l49 lab=gate_fb}
+C {devices/lab_pin.sym} 400 1630 0 0 {name=l50 lab=VSS}
+C {devices/capa.sym} 400 1800 0 0 {name=C4 value=5f m=1 device="wire load"}
+C {devices/lab_pin.sym} 400 1770 0 0 {name=l51 lab=gate_ref}
+C {devices/lab_pin.sym} 400 1830 0 0 {name=l52 lab=VSS}
 T {regeneration, small for speed} 860 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l53 lab=out_ref}

@@ -29,17 +29,17 @@ C {devices/lab_pin.sym} 600 -30 0 0 {name=l10 lab=VHV}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l11 lab=VSS}
 T {R6 is a poly plate on VFB, both ends tied} 800 -80 0 0 0.2 0.2 {}
 T {its capacitance follows the poly corner and offsets the fixed loads on VFB} 800 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 0 0 0 {name=R6 L=630.0 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 0 0 0 {name=R6 L=220.0 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l12 lab=VFB}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l13 lab=VFB}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l14 lab=VSS}
 T {compensating ladder, 0.5 pF unit cells plus one trim cell each} 0 120 0 0 0.2 0.2 {}
 T {C x R equal in every segment, net of the poly, bottom-plate and comparator loads} 0 140 0 0 0.2 0.2 {}
 T {bottom plates on VSS, VFB and VHV, never on MID} 0 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=C1A model=cap_mim_m3_1 W=15.66 L=15.66 MF=25 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=C1A model=cap_mim_m3_1 W=15.66 L=15.66 MF=28 spiceprefix=X}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l15 lab=VFB}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 240 0 0 {name=C1B model=cap_mim_m3_1 W=11.49 L=11.49 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 240 0 0 {name=C1B model=cap_mim_m3_1 W=6.20 L=6.20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 80 210 0 0 {name=l17 lab=VFB}
 C {devices/lab_pin.sym} 80 270 0 0 {name=l18 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 240 0 0 {name=C2A model=cap_mim_m3_1 W=15.66 L=15.66 MF=10 spiceprefix=X}
