@@ -26,18 +26,18 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=l8 lab=VSS}
 C {devices/capa.sym} 0 400 0 0 {name=C1 value=10f m=1 device="wire load"}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l9 lab=eval_b}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l10 lab=VSS}
-T {tail switch 10/0.5 keeps the tail near VDDIO at ss_2v7_m40; input pair 16/2 for offset, body on VDDIO} 60 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 600 0 0 {name=M3 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {tail switch 2/0.5 limits the pair's overdrive with its gates near 0.8 V, so the latch's mismatch stays small at the input; input pair 24/2 for offset, body on VDDIO} 60 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 600 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l11 lab=eval_b}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l12 lab=VDDIO}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l14 lab=VDDIO}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=M4 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=M4 L=2 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l15 lab=gate_fb}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l16 lab=VDDIO}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l17 lab=x_fb}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l18 lab=tail}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1000 0 0 {name=M5 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1000 0 0 {name=M5 L=2 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l19 lab=gate_ref}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l20 lab=VDDIO}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l21 lab=x_ref}
@@ -56,12 +56,12 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l29 lab=SAMPLE}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l31 lab=dummy_b}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 400 0 0 {name=M8 L=2 W=14.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 400 0 0 {name=M8 L=2 W=21.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l33 lab=gate_fb}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l34 lab=VDDIO}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l35 lab=dummy_b}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l36 lab=dummy_b}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 600 0 0 {name=M9 L=2 W=14.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 600 0 0 {name=M9 L=2 W=21.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l37 lab=gate_ref}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l38 lab=VDDIO}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l39 lab=dummy_b}
