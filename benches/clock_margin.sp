@@ -30,11 +30,12 @@ vref ref_src 0 {vref}
 rref ref_src vref 5k
 
 * No sample may fall within a few millivolts of VREF, or the decision follows the time step
-* rather than the input. The comparator's gates see the source 24 to 25.5 ns late (2 kohm and
-* 10 pF, then its input isolation). Each ramp (1.2 mV/ns) puts their crossing about 2 ns before a
-* raw edge, and each step comes 4.5 ns after a raw edge, so that the gates cross about 2.5 ns
-* before the next one. The single high and the single low decision get a larger step, since the
-* next step starts before their sample. overdrive_min_mv shows the margin that this leaves.
+* rather than the input. The comparator's gates saw the source 24 to 25.5 ns late (2 kohm and
+* 10 pF, then the earlier NMOS input switches), and the stimulus keeps that timing with the input
+* followers. Each ramp (1.2 mV/ns) puts their crossing about 2 ns before a raw edge, and each
+* step comes 4.5 ns after a raw edge, so that the gates cross about 2.5 ns before the next one.
+* The single high and the single low decision get a larger step, since the next step starts before
+* their sample. overdrive_min_mv shows the margin that this leaves.
 vfb fb_src 0 pwl(0 1.25 517.1n 1.25 600.4n 1.15 992.1n 1.15 1075.4n 1.25 1692.1n 1.25 1775.4n 1.15
 + 1914.5n 1.15 1915.5n 1.3 1939.5n 1.3 1940.5n 1.15 1989.5n 1.15 1990.5n 1.25 2039.5n 1.25
 + 2040.5n 1.1 2064.5n 1.1 2065.5n 1.25 2200n 1.25)

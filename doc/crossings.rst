@@ -8,6 +8,9 @@ opposite pairings, which no sign-off corner covers. Each block bench was run onc
 crossings, outside CI, and compared with the same bench at the sign-off corners and with the rows
 and block budgets that its figures bear on.
 
+Every run below was made before the comparator's inputs became source followers, with its earlier
+NMOS input switches and 1 pF MIMs, and was not repeated after that change.
+
 The runs of the first six benches are of the schematics (build/xschem/CELL.spice, from `make build`
 at commit 7696b3c), with one ngspice thread and seed 1, as in signoff/hoylift.toml. The pump branch
 and clock driver runs are described in their own section.

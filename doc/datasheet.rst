@@ -308,9 +308,11 @@ testbench and flow come from Icarus and OpenROAD, once, whatever the analog corn
    :start-after: .. start of electrical
    :end-before: .. end of electrical
 
-The whole-IP decks run with reltol 2e-3. At tt_3v3_27 this moves vhv_mean by +56 mV and ripple_pp
-from 0.093 to 0.131 V against the default tolerances (doc/simulation.rst), so these figures carry
-that much uncertainty of the simulation.
+The whole-IP decks run with reltol 2e-3 and bypass. At tt_3v3_27 this moved vhv_mean by +56 mV and
+ripple_pp from 0.093 to 0.131 V against the default tolerances in an earlier run, and under these
+tolerances the comparator's decisions carry an error of up to about 20 mV at the tap, about 0.13 V
+at VHV (doc/simulation.rst). The figures of mean VHV and ripple carry that much uncertainty of the
+simulation.
 
 Start-up and restart
 --------------------
@@ -336,6 +338,14 @@ The mean and ripple are taken in two windows of 0.6 us, 0.3 us after READY rises
 open and 0.4 us after VOUT passes 7.6 V with the switch closed. ripple_pp is the larger of the two.
 A third window of 0.4 us, 0.3 us after PROG falls, gives vhv_mean_after.
 
+The level must also hold over a program pulse of microseconds to milliseconds, long after these
+windows. The comparator's inputs are source followers, so the divider tap, whose source resistance
+is about 1 Mohm, carries no mean current from the sampling. The regulation_long run regulates the
+divider and comparator as transistors against the pump's measured charge per event for 5.2 of the
+tap's slowest time constants (70 to 118 us) and gives the mean VHV of its last 4 us and its drift
+from the first window (rows vhv_mean_long and vhv_drift_long). The whole IP through a 40 us
+program pulse (top_long, outside CI) is recorded in doc/simulation.rst.
+
 .. include:: datasheet_figures.rst
    :start-after: .. start of regulation
    :end-before: .. end of regulation
@@ -348,10 +358,9 @@ Mismatch
    Mean VHV with the switch closed of each fixed-seed mismatch sample at ss_2v7_m40 (run mismatch).
    Grey bars mark the samples that give no figure.
 
-A sample that stops in the simulator gives no figure, and the mismatch row stays open while any
-does (signoff/pending, step_collapse). signoff then gives the row no values at all, so the figures of
-the samples are read from the log of each sample that ran to its end. The other figures of the top
-bench over the same samples are in the samples column of the electrical table.
+Every sample ran to its end. The figures of the samples are read from the log of each sample, and
+the other figures of the top bench over the same samples are in the samples column of the
+electrical table.
 
 Switch
 ------
@@ -377,8 +386,9 @@ the source of that instant, which is the higher diffusion of a PMOS and the lowe
 drain voltage (vds_max) across the diffusions. Both are magnitudes.
 The stress run takes every MOS and MIM of the netlist in use through the supply ramp, start-up,
 regulation, PROG on and off, an RST_N pulse with the switch on, shut-down and a restart, and also
-prints the gate to the other diffusion, the gate and source to the well, every MIM's voltage and
-the highest and lowest device node. The MIM model holds to 5.0 V across its plates, and
+prints the gate to the other diffusion, the gate and source to the well, every MIM's voltage, the
+highest and lowest device node, and the largest forward bias of any n-well to the substrate
+(row well_forward). The MIM model holds to 5.0 V across its plates, and
 pump_dc holds each pump MIM at DC at 125 C to 4.5 V (rows mim_voltage and mim_dc_hot).
 
 .. include:: datasheet_figures.rst

@@ -411,8 +411,11 @@ extracted.
        ff_3v6_125, because the comparator's mean input current drops about 25 mV across the
        divider tap's 1 Mohm.
      - serious
-     - F12FIX
-     - F12RUN
+     - The charge came from the simulator's tolerances (bypass and reltol), not from the devices. The
+       comparator's inputs are now native NMOS source followers, so VFB and VREF drive only a static
+       gate; the pair is 24 / 2 um with a 2 / 0.5 um tail, and C1 and R6 of the divider were retrimmed.
+     - project rows vhv_mean_long and vhv_drift_long (regulation_long at three corners); top_long
+       at tt_3v3_27 and ff_3v6_125 (doc/simulation.rst)
      - F12STATUS
    * - F13
      - `make build sim CORNER=tt_3v3_27` in a fresh clone fails: the whole-IP runs need the

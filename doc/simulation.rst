@@ -437,6 +437,38 @@ middle node pulled below ground at a phase edge. ngspice named a node of the clo
 of them, but that node only showed the error. The stress run measures the forward bias of every
 n-well of the IP as well_fwd_max (Stress testbench, above).
 
+**Regulated level drifting over a long program pulse.** With the switch closed for 40 us the mean
+VHV at tt_3v3_27 rose from 8.01 V to 8.219 V (8.250 V at ff_3v6_125, over the specification's
+8.24 V), with the tap 27 mV below its DC ratio and still falling. The comparator's NMOS input
+switches passed the pair's charge of about 100 fC a sample through VFB and VREF, and under the
+whole-IP tolerances the simulator's charge error made a mean current of it: bypass=1 reuses the
+charges of devices whose terminals hardly moved, and reltol=2e-3 leaves an error of the same order
+in the Newton solution. In the comparator_charge testbench that current was 5 to 56 nA from each
+input, against at most 0.23 nA with tight tolerances (reltol 1e-4, bypass 0), and the kit's 5 V
+devices carry no gate current (igcmod and igbmod are 0). The tap's 1 Mohm turned it into a drop of
+up to 66 mV, which builds up with the divider's slow time constant of 13 to 23 us, long after the
+windows of the top testbench. Attempts that were not taken: bypass=0 alone left 3.3 nA at
+tt_3v3_27 and costs about 60 % more time; a matching 1 Mohm behind VREF cancels only the equal part
+of two currents that differ by several nanoamperes; a tap of ten times the current costs about
+9 uA more from the pump, over a quarter of its reserve at ss_2v7_m40. Fix: the comparator's inputs
+are native NMOS source followers, so each pin drives only a static gate, with a 24 / 2 um pair and
+a 2 / 0.5 um tail to hold the offset (doc/comparator.rst); C1 and R6 of the divider were retrimmed
+for the lighter load on VFB (doc/divider.rst). With the old cells the regulation_long testbench
+drifts by 150 mV at tt_3v3_27 and 370 mV at ff_3v6_125; with the followers its drift is 0.1 to
+5.3 mV at the three corners (README).
+
+The whole IP through a 40 us program pulse (`signoff sim signoff/hoylift.toml top_long --corner
+tt_3v3_27,ff_3v6_125 --samples 0 -j 2`, with every pump well floating and the followers) gives the
+mean VHV in 2 us windows below. TOPLONG
+
+**Comparator decisions under the whole-IP tolerances.** With the options of the top testbench
+(reltol 2e-3, bypass 1) and a 2 ns largest step, scratch copies of the comparator testbench decide
+27 to 35 of the 40 decisions at 5 mV overdrive wrongly, and a slow-ramp decision is wrong by up to
+16.6 to 20 mV, for the earlier and the present cell alike. At reltol 1e-3 with bypass 0 the earlier
+cell had 1 wrong decision and 2.45 mV. The whole-IP figures of mean VHV and ripple therefore carry
+an uncertainty of the simulation of up to about 20 mV at the tap (about 0.13 V at VHV). This is
+listed in signoff/pending (decision_tolerance) and was not examined further here.
+
 **READY lost after the switch closed.** The top run at tt_3v3_27 at the default tolerances ended
 with READY low. The sequencer took two rising clock edges at 4.0018 us, 10 ps apart in the
 co-simulation, so BREAK_ON lasted no time and the one-cycle low of ARM never reached the
@@ -518,6 +550,6 @@ SAMPLE path) rather than at the simulator alone, and is the next thing to examin
 **Poly resistor model at the last time point.** The stress run at tt_3v3_27 of the first cut ended
 with the clock driver's RC delay node (a 2.2 um long res_xhigh_po into a MIM) at 590 kV at its
 last time point, so vgs_max read 590261 V. No res_xhigh_po remains outside the divider: the delays
-of the clock driver are MOS delays and the comparator's input isolation is an NMOS. stress.py
+of the clock driver are MOS delays and the comparator contains no poly resistor. stress.py
 prints the highest and lowest node voltage of the run and fails above 20 V or below -2 V. The
 stress runs at all three corners stay between -0.95 V and 9.70 V.

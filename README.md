@@ -26,50 +26,54 @@ closes the switch. Every analog device is a 5 V device.
 
 ## Results
 
-Every figure below comes from the runs of `make datasheet DATASHEET_JOBS=8` at commit 2dc2621 (build/datasheet/, one
-`signoff sim signoff/hoylift.toml BENCH ...` a bench, commands in doc/datasheet_figures.rst). The
-whole-IP figures come from the whole IP with the core (both pump branches and both phase drivers)
-extracted from its layout and every other cell as its schematic (xschem netlists with estimated
-wire loads), with the sequencer acting through ngspice's d_cosim and Icarus. doc/datasheet.rst has
-the full tables and plots.
+Every figure below comes from the runs of `make datasheet DATASHEET_JOBS=6` at commits 2aef267 and
+30df916, which hold the same circuit (build/datasheet/, one `signoff sim signoff/hoylift.toml BENCH
+...` a bench, commands in doc/datasheet_figures.rst). The whole-IP figures come from the whole IP
+with the core (both pump branches and both phase drivers) extracted from its layout and every other
+cell as its schematic (xschem netlists with estimated wire loads), with the sequencer acting through
+ngspice's d_cosim and Icarus. regulation_long holds the divider and comparator as schematics and the
+pump as its measured charge per event. doc/datasheet.rst has the full tables and plots.
 
 | row (limit) | tt_3v3_27 | ss_2v7_m40 | ff_3v6_125 | bench |
 |---|---|---|---|---|
 | function: READY, no FAULT, VOUT above 7.6 V (1) | 1 | 1 | 1 | top |
-| mean VHV, switch closed (7.76 to 8.24 V) | 8.036 | 7.986 | 7.999 | top |
-| mean VHV after PROG falls (7.76 to 8.24 V, own row) | 8.029 | 7.991 | 8.019 | top |
-| ripple, larger of switch open and closed (0.25 V; stretch 0.10 V) | 0.142 | 0.076 | 0.110 | top |
-| start-up, EN to VHV at 7.6 V (10 us) | 2.21 | 4.06 | 1.61 | top |
-| highest VHV (8.5 V) | 8.114 | 8.031 | 8.077 | top |
-| VHV minus switch gate before the command (0.5 V) | 0.076 | 0.094 | 0.060 | top |
-| switch command to VOUT at 7.6 V (3 us) | 0.63 | 1.06 | 0.53 | top |
-| supply current at typical (0.7 mA, stretch 0.35 mA) | 0.297 | | | top |
-| mismatch, mean VHV of 30 samples (7.68 to 8.32 V) | | 7.933 to 8.030 (26 samples), 4 without a figure | | top |
-| largest abs Vgs (5.5 V) | 4.39 | 4.26 | 4.41 | stress |
-| largest abs Vds (10.5 V) | 8.08 | 8.01 | 8.11 | stress |
-| largest MIM voltage (5.0 V, own row) | 4.21 | 4.12 | 4.21 | stress |
-| restart after a shut-down, EN to 7.6 V (10 us, own row) | 2.28 | 4.53 | 1.65 | stress |
-| largest MIM DC voltage at 125 C (4.5 V, own row) | 3.48 | 3.58 | 3.42 | pump_dc |
+| mean VHV, switch closed (7.76 to 8.24 V) | 8.062 | 8.002 | 8.101 | top |
+| mean VHV after PROG falls (7.76 to 8.24 V, own row) | 8.062 | 7.996 | 8.123 | top |
+| ripple, larger of switch open and closed (0.25 V; stretch 0.10 V) | 0.091 | 0.076 | 0.141 | top |
+| start-up, EN to VHV at 7.6 V (10 us) | 2.21 | 4.03 | 1.66 | top |
+| highest VHV (8.5 V) | 8.114 | 8.050 | 8.201 | top |
+| VHV minus switch gate before the command (0.5 V) | 0.075 | 0.093 | 0.059 | top |
+| switch command to VOUT at 7.6 V (3 us) | 0.61 | 1.03 | 0.49 | top |
+| supply current at typical (0.7 mA, stretch 0.35 mA) | 0.363 | | | top |
+| mismatch, mean VHV of 30 samples (7.68 to 8.32 V) | | MISMATCH | | top |
+| mean VHV after five tap time constants (7.76 to 8.24 V, own row) | 8.066 | 8.002 | 8.063 | regulation_long |
+| drift of the mean VHV over them (50 mV, own row) | 5.3 | 0.1 | 0.6 | regulation_long |
+| largest abs Vgs (5.5 V) | 4.40 | 4.27 | 4.45 | stress |
+| largest abs Vds (10.5 V) | 8.11 | 8.02 | 8.18 | stress |
+| largest MIM voltage (5.0 V, own row) | 4.23 | 4.12 | 4.28 | stress |
+| largest forward bias of an n-well to the substrate (0.3 V, own row) | 0.009 | 0.074 | 0.004 | stress |
+| restart after a shut-down, EN to 7.6 V (10 us, own row) | 2.23 | 4.46 | 1.63 | stress |
+| largest MIM DC voltage at 125 C (4.5 V, own row) | 3.28 | 3.38 | 3.22 | pump_dc |
 | shifter and switch from VHV, closed, 125 C (0.5 uA) | 0.013 | 0.007 | 0.027 | leak |
 | shifter and switch from VHV, open, 125 C (0.5 uA) | 0.016 | 0.014 | 0.020 | leak |
-| model start-up against the transistors (15 %) | 1.25 % (model 2.234 us, transistors 2.207 us) | | | model |
+| model start-up against the transistors (15 %) | 2.02 % (model 2.256 us, transistors 2.212 us) | | | model |
 | failed checks of the sequencer's testbench (0) | 0 of 25984 | | | seq |
 | outputs unknown after a reset (0) | 0 of 182 | | | seq |
 | routing and DRC violations of the sequencer's flow (0) | 0 | | | flow |
 | worst slack, slow and fast Liberty with 5 % derate (0 ns) | 0.826 (ss), 0.095 (ff) | | | flow |
 
-The mismatch samples come from `signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 8`.
-Samples 5, 10 and 30 stop with "timestep too small" at a phase edge early in the start-up and
-sample 28 does not end within the bench's time limit, so the mismatch row stays open
-(doc/simulation.rst). pump_dc ran with `--at temp=125` at each corner, and leak at 125 C. The whole-IP decks run
-with reltol 2e-3, which moved vhv_mean at tt_3v3_27 by +56 mV and its ripple from 0.093 to 0.131 V
-against the default tolerances in an earlier run (doc/simulation.rst). The stretch goal of ripple is
-missed at tt_3v3_27 and ff_3v6_125; that of supply current, judged at tt_3v3_27, is met. The model and seq rows run
-at tt_3v3_27 only, as the specification names them; the seq and flow benches have no analog corner.
-The sequencer takes 144 sky130_fd_sc_hd cells (1672.9 um2) in the flow. The drawn cells are 58,244
-um2 (pump_branch, one of two) and 884 um2 (phase_driver, one of two), as signoff reports them. Rows
-not yet met, and every part of the specification not built yet, are listed with their reasons in
-signoff/pending, which CI prints.
+The mismatch samples come from `signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 6`.
+Over a 40 us program pulse the whole IP holds its mean VHV at TOPLONG_README (top_long,
+doc/simulation.rst). pump_dc ran with `--at temp=125` at each corner, and leak at 125 C. The
+whole-IP decks run with reltol 2e-3 and bypass, under which the comparator's decisions carry an
+uncertainty of up to about 20 mV at the tap (doc/simulation.rst, signoff/pending
+decision_tolerance). The stretch goal of ripple is missed at ff_3v6_125, and that of supply
+current, judged at tt_3v3_27, is missed (0.363 mA). The model and seq rows run at tt_3v3_27 only,
+as the specification names them; the seq and flow benches have no analog corner. The sequencer takes
+144 sky130_fd_sc_hd cells (1672.9 um2) in the flow. The drawn cells are 58,244 um2 (pump_branch, one
+of two) and 884 um2 (phase_driver, one of two), as signoff reports them. Rows not yet met, and
+every part of the specification not built yet, are listed with their reasons in signoff/pending,
+which CI prints.
 
 ![pump_branch layout](doc/pump_branch.png)
 
@@ -83,7 +87,7 @@ verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everyt
 on the pending list).
 
 ```
-make build sim CORNER=tt_3v3_27   # netlists the schematics, compiles the sequencer, runs the whole IP
+make build sim CORNER=tt_3v3_27   # netlists the schematics, compiles the sequencer, draws the core, runs the whole IP
 make core CORNER=tt_3v3_27        # draws the core, signs off each drawn cell, runs the whole IP on it
 make model CORNER=tt_3v3_27       # the real-number model against the transistor start-up
 make logic                        # the sequencer's testbench with its reset test, and its OpenROAD flow
@@ -96,7 +100,9 @@ fixed-seed mismatch samples at ss_2v7_m40. `make layouts` draws the two leaf cel
 (layout/CELL.tcl, Magic) into build/layout/, and `make pictures` makes the layout pictures in doc/
 from them. `signoff run signoff/pump_branch.toml` and `signoff run signoff/phase_driver.toml` judge
 each drawn cell alone (DRC, LVS, extraction and its own block bench). The whole-IP benches simulate
-both cells as extracted. Run times are in doc/simulation.rst.
+both cells as extracted. `signoff sim signoff/hoylift.toml top_long --corner C --samples 0 -j 1`
+runs the whole IP through a 40 us program pulse, about 20 minutes of CPU, and is not part of CI.
+Run times are in doc/simulation.rst.
 
 ## Layout of the repository
 
