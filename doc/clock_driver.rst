@@ -196,6 +196,12 @@ idd_comparator_ua          38        20         20              55
 With the earlier stimulus, the cell with the select reset gave the dead time, SAMPLE delay and
 edges of the cell before it within 0.003 ns, and its driver current within 0.4 uA, at tt_3v3_27.
 
+The table was made with the comparator's earlier NMOS input switches. With its input followers the
+clock_comparator runs at the three corners end with every pulse check met, but overdrive_min_mv
+falls to 7.6 to 9.1 mV, since the stimulus is still timed against the earlier input lag, and
+idd_comparator reads 38 to 79 uA (runs of the follower cell before the upper pump wells floated).
+The table was not remade.
+
 The figures are:
 
 =========================== ==========================================================================
