@@ -416,7 +416,9 @@ extracted.
        gate; the pair is 24 / 2 um with a 2 / 0.5 um tail, and C1 and R6 of the divider were retrimmed.
      - project rows vhv_mean_long and vhv_drift_long (regulation_long at three corners); top_long
        at tt_3v3_27 and ff_3v6_125 (doc/simulation.rst)
-     - F12STATUS
+     - fixed: regulation_long end means 8.066, 8.002 and 8.063 V with drifts of 5.3, 0.1 and 0.6 mV
+       (150 and 370 mV at tt_3v3_27 and ff_3v6_125 with the earlier cells); over 40 us the whole IP
+       holds 8.056 to 8.065 V (tt_3v3_27) and 8.110 to 8.128 V (ff_3v6_125)
    * - F13
      - `make build sim CORNER=tt_3v3_27` in a fresh clone fails: the whole-IP runs need the
        layouts, which only the signoff target drew.

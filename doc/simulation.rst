@@ -459,7 +459,33 @@ drifts by 150 mV at tt_3v3_27 and 370 mV at ff_3v6_125; with the followers its d
 
 The whole IP through a 40 us program pulse (`signoff sim signoff/hoylift.toml top_long --corner
 tt_3v3_27,ff_3v6_125 --samples 0 -j 2`, with every pump well floating and the followers) gives the
-mean VHV in 2 us windows below. TOPLONG
+mean VHV in the twenty 2 us windows that follow VOUT's first pass of 7.6 V, from commit 30df916:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first window (V)
+     - lowest and highest window (V)
+     - last window (V)
+     - tap from its DC ratio (mV)
+     - CPU (s)
+   * - tt_3v3_27
+     - 8.056
+     - 8.056 to 8.065
+     - 8.061
+     - +0.68 to +0.76
+     - 1191
+   * - ff_3v6_125
+     - 8.110
+     - 8.110 to 8.128
+     - 8.116
+     - +1.03 to +1.27
+     - 1168
+
+Both stay within the specification's 7.76 to 8.24 V to the end of the pulse, where the same run
+with the earlier comparator reached 8.219 and 8.250 V. The tap stands slightly above its DC ratio
+and moves by 0.1 to 0.25 mV over the pulse, so the level has settled. ss_2v7_m40 was not run.
 
 **Comparator decisions under the whole-IP tolerances.** With the options of the top testbench
 (reltol 2e-3, bypass 1) and a 2 ns largest step, scratch copies of the comparator testbench decide

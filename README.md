@@ -63,8 +63,8 @@ pump as its measured charge per event. doc/datasheet.rst has the full tables and
 | worst slack, slow and fast Liberty with 5 % derate (0 ns) | 0.826 (ss), 0.095 (ff) | | | flow |
 
 The mismatch samples come from `signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 6`.
-Over a 40 us program pulse the whole IP holds its mean VHV at TOPLONG_README (top_long,
-doc/simulation.rst). pump_dc ran with `--at temp=125` at each corner, and leak at 125 C. The
+Over a 40 us program pulse the whole IP holds its mean VHV in 2 us windows at 8.056 to 8.065 V at
+tt_3v3_27 and 8.110 to 8.128 V at ff_3v6_125 (top_long, doc/simulation.rst). pump_dc ran with `--at temp=125` at each corner, and leak at 125 C. The
 whole-IP decks run with reltol 2e-3 and bypass, under which the comparator's decisions carry an
 uncertainty of up to about 20 mV at the tap (doc/simulation.rst, signoff/pending
 decision_tolerance). The stretch goal of ripple is missed at ff_3v6_125, and that of supply
