@@ -45,7 +45,7 @@ pump as its measured charge per event. doc/datasheet.rst has the full tables and
 | VHV minus switch gate before the command (0.5 V) | 0.075 | 0.093 | 0.059 | top |
 | switch command to VOUT at 7.6 V (3 us) | 0.61 | 1.03 | 0.49 | top |
 | supply current at typical (0.7 mA, stretch 0.35 mA) | 0.363 | | | top |
-| mismatch, mean VHV of 30 samples (7.68 to 8.32 V) | | MISMATCH | | top |
+| mismatch, mean VHV of 30 samples (7.68 to 8.32 V) | | 7.934 to 8.061 (every sample) | | top |
 | mean VHV after five tap time constants (7.76 to 8.24 V, own row) | 8.066 | 8.002 | 8.063 | regulation_long |
 | drift of the mean VHV over them (50 mV, own row) | 5.3 | 0.1 | 0.6 | regulation_long |
 | largest abs Vgs (5.5 V) | 4.40 | 4.27 | 4.45 | stress |
