@@ -238,12 +238,11 @@ Run time
 
 The CPU seconds below are ngspice's own "Total analysis time" of runs with the core (pump_branch
 and phase_driver) extracted and the settings above, from the runs of `make datasheet
-DATASHEET_JOBS=8` at commit 2dc2621 (`signoff sim signoff/hoylift.toml BENCH --corner
-tt_3v3_27,ss_2v7_m40,ff_3v6_125 --samples 0 -j 8` for each bench in turn, so three runs shared the
-eight cores at a time). The time
-points are accepted points, with the rejected ones after the plus. The model bench's four ngspice
-runs are given apart; the flow's figure is the user and system time of its tools, as the flow
-bench prints it.
+DATASHEET_JOBS=6` at commit 2aef267 (`signoff sim signoff/hoylift.toml BENCH --corner
+tt_3v3_27,ss_2v7_m40,ff_3v6_125 --samples 0 -j 6` for each bench in turn, while the two top_long
+runs shared the machine). The time points are accepted points, with the rejected ones after the
+plus. The model bench's four ngspice runs are given apart; the flow's figure is the user and system
+time of its tools, as the flow bench prints it.
 
 .. list-table::
    :header-rows: 1
@@ -254,32 +253,48 @@ bench prints it.
      - CPU (s)
    * - top
      - tt_3v3_27
-     - 24002 + 9597
-     - 134
+     - 24249 + 9682
+     - 162
    * - top
      - ss_2v7_m40
-     - 32689 + 12962
-     - 179
+     - 32836 + 13533
+     - 224
    * - top
      - ff_3v6_125
-     - 20911 + 8847
-     - 117
+     - 21099 + 9033
+     - 142
    * - stress
      - tt_3v3_27
-     - 43005 + 17148
-     - 195
+     - 43133 + 17177
+     - 248
    * - stress
      - ss_2v7_m40
-     - 58325 + 23465
-     - 261
+     - 58056 + 23779
+     - 327
    * - stress
      - ff_3v6_125
-     - 37609 + 15588
-     - 171
+     - 37730 + 15894
+     - 224
+   * - regulation_long
+     - tt_3v3_27
+     -
+     - 244
+   * - regulation_long
+     - ss_2v7_m40
+     -
+     - 165
+   * - regulation_long
+     - ff_3v6_125
+     -
+     - 291
+   * - top_long (not in CI)
+     - tt_3v3_27, ff_3v6_125
+     -
+     - 1191, 1168
    * - model (pump ramp, comparator, switch, whole-IP start-up)
      - tt_3v3_27
      -
-     - 21 + 7 + 1 + 46
+     - 28 + 9 + 1 + 64
    * - flow (OpenROAD and OpenSTA, CPU of the script)
      - none
      -
@@ -289,18 +304,26 @@ bench prints it.
      -
      - about 1
 
+On a less loaded machine (three top runs at a time and two other workers), the same top decks with
+every pump well floating and the earlier comparator took 121, 165 and 107 s, and with the input
+followers 136, 181 and 118 s at the same time points (`signoff sim signoff/hoylift.toml top
+--corner tt_3v3_27,ss_2v7_m40,ff_3v6_125 --samples 0 -j 3` at commit 3f9e40a, and on a trial merge
+of it with the follower cell of 105d4c4 that was not kept). The followers cost about 12 % a run, and the load of eight runs at a time about 20 % more.
+
 After its figures, top writes two tables into its run folder for the datasheet's plots:
 top_waves.txt (VHV, VOUT, EN, PROG and READY on a 10 ns grid of the whole run) and top_window.txt
 (VHV and VOUT on a 0.5 ns grid of the closed window). Both are interpolated in a plot of their own,
 so no measure reads them.
 
-The 30 mismatch samples at ss_2v7_m40 took 172 to 228 s each, six at a time
-(`signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 6`). On an idle core
+The 30 mismatch samples at ss_2v7_m40 took 206 to 265 s each, six at a time with the two top_long
+runs beside them (`signoff sim signoff/hoylift.toml top --corner ss_2v7_m40 --samples 30 -j 6` of
+make datasheet at 30df916), and 165 to 182 s each, four at a time, before the input followers. On an idle core
 the first cut's schematic took 134, 149 and 90 s for top at the three corners. The bias stacks of
 the series MIM pairs (96 small MOS) and the extracted core add about a quarter.
 
-The budget is 150 s for a top run and 5 minutes for a stress run. Stress meets it, and top at
-ss_2v7_m40 does not (signoff/pending cpu_budget). Attempts on the top run at ss_2v7_m40:
+The budget is 150 s for a top run and 5 minutes for a stress run. Top at ss_2v7_m40 misses it at
+every load measured, and stress at ss_2v7_m40 missed it (327 s) under the load of make datasheet
+(signoff/pending cpu_budget). Attempts on the top run at ss_2v7_m40:
 
 1. A 5 ns largest step at tt_3v3_27 took the same number of time points as 2 ns (45834 against
    46205), since the edges set the step; no gain.
