@@ -363,7 +363,9 @@ extracted.
      - The budget is kept, and each newly extracted cell is measured before it goes into every
        whole-IP run.
      - doc/simulation.rst run-time table; .ci/run prints its CPU time
-     - CPUFIGURE
+     - open: .ci/run took 180 CPU-minutes (10801 s, wall 1817 s on eight cores) in a fresh clone at
+       da65363, over its 150, with all 30 samples running to their end and the input followers
+       adding about 12 % a run (signoff/pending cpu_budget)
    * - F6
      - The phase driver's falling edge is 0.74 to 0.92 ns, against its own 1 ns lower limit.
      - minor

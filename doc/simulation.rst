@@ -341,12 +341,19 @@ every load measured, and stress at ss_2v7_m40 missed it (327 s) under the load o
    extracted branch (a diagnostic) the full run took as many points. Not taken.
 
 With a time limit of 5 minutes, the top run at ss_2v7_m40 was stopped while six runs shared the
-machine, so the limits of top and stress are 8 minutes. CI runs 33 top runs, 3 stress runs, the leak,
-pump_dc, model, seq and flow benches, the block benches of the drawn cells and the four planted
+machine, so the limits of top and stress are 8 minutes. CI runs 34 top runs (one of them the README's first command), 3 stress runs, 3 regulation_long
+runs, the leak, pump_dc, model, seq and flow benches, the block benches of the drawn cells and the four planted
 faults. The wall and CPU time of CI are printed at the end of every .ci/run. In a fresh clone at
-commit 5b854f8 with an empty HOME, .ci/run took 1287 s of wall time on eight cores and 7471 s of
-CPU (125 CPU-minutes), about 63 minutes on two cores. Four of its mismatch samples stopped early or
-at their limit, so a CI whose samples all ran to their end would take about 7 CPU-minutes more.
+commit da65363 with an empty HOME (every pump well floating, the comparator's input followers, the
+README's first command and regulation_long added to CI), .ci/run took 1817 s of wall time on eight
+cores and 10801 s of CPU (180 CPU-minutes), over the 150 CPU-minutes of its budget
+(signoff/pending cpu_budget), or about 90 minutes of wall time on two cores if the CPU time
+stayed the same. The 30 mismatch samples took 7514 s
+of it (214 to 307 s each, eight runs at a time), top 215, 275 and 178 s, stress 261, 382 and
+240 s and regulation_long 252, 165 and 319 s at tt_3v3_27, ss_2v7_m40 and ff_3v6_125. Every
+sample ran to its end. The earlier record, 125 CPU-minutes at 5b854f8, had four samples that
+stopped early or at their limit.
+
 Each whole-IP bench has a time limit of 8 minutes, so that a run that crawls
 fails in minutes.
 
