@@ -41,8 +41,7 @@ cwdec dec 0 20f
 * clock skipping: the decision of a slot is captured at the next raw edge, where SAMPLE falls, and
 * a low decision fires that slot's pump event. The event's charge is spread over the time that
 * SAMPLE is low (10 ns, with its edges), so that it adds no time step of its own, and it is all in
-* before the next sampling instant, as the pump's charge is. Each logic event costs a time point,
-* so the logic is kept to three signals.
+* before the next sampling instant, as the pump's charge is.
 .model skip_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model skip_ff d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=10p fall_delay=10p)
 .model skip_out dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
